@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# utd_dbuf_tw_1.py: twin-transistor footed domino buffer
+# ----------------------------------------------------------------------------
+import hdl21 as h
+
+from utd.schematic.devices import nfet, pfet
+
+W0 = 0.42
+
+
+# utd.schematic.export builds every cell through its cell() function
+def cell(k=1.25, twin_w=0.42, keeper_l=1.0, pullup_w=3.0) -> h.Module:
+    @h.module
+    class utd_dbuf_tw_1:
+        CLK  = h.Input()
+        A    = h.Input()
+        Z    = h.Output()
+        VPWR = h.Inout()
+        VGND = h.Inout()
+        VPB  = h.Inout()
+        VNB  = h.Inout()
+
+        # dynamic node and foot drain
+        X = h.Signal()
+        F = h.Signal()
+
+        # precharge and keeper
+        precharge = pfet(0.42, 0.15)(d=X, g=CLK, s=VPWR, b=VPB)
+        keeper    = pfet(0.42, keeper_l)(d=X, g=Z, s=VPWR, b=VPB)
+
+        # output inverter
+        pullup    = pfet(pullup_w, 0.15)(d=Z, g=X, s=VPWR, b=VPB)
+        pulldown  = nfet(0.42, 0.15)(d=Z, g=X, s=VGND, b=VNB)
+
+        # evaluate stack
+        input     = nfet(W0 * k, 0.15)(d=X, g=A, s=F, b=VNB)
+        foot      = nfet(W0 * k, 0.15)(d=F, g=CLK, s=VGND, b=VNB)
+
+        # twin, gated by X, from A to foot drain
+        twin      = nfet(twin_w, 0.15)(d=A, g=X, s=F, b=VNB)
+
+    return utd_dbuf_tw_1

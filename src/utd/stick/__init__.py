@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# __init__.py: stick diagram to Magic layout
+# ----------------------------------------------------------------------------
+
+from .parse import StickError, read
+from .layout import Layout, load_rules
+from .magic import write
+
+
+def convert(path, rules_path, overrides=None, command="make mag (python -m utd.stick)"):
+    stick = read(path, overrides)
+    layout = Layout(stick, load_rules(rules_path)).place()
+    return stick, layout, write(layout, command)

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# __main__.py: stick converter command line
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import StickError, convert
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m utd.stick")
+    parser.add_argument("stick")
+    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--rules", default="tech/rules.toml")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--cell", help="name of the variant cell written")
+    args = parser.parse_args(argv)
+
+    overrides = {}
+    for item in args.set:
+        name, _, value = item.partition("=")
+        try:
+            overrides[name] = float(value)
+        except ValueError:
+            print(f"{args.stick}: override '{item}' is not NAME=NUMBER", file=sys.stderr)
+            return 1
+    try:
+        stick, layout, text = convert(args.stick, args.rules, overrides)
+    except StickError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    output = Path(args.output)
+    name = args.cell or stick.cell
+    if output.stem != name:
+        print(f"{args.stick}: the output must be called {name}.mag", file=sys.stderr)
+        return 1
+    if args.cell:
+        text = text.replace(f"{stick.cell}", name)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_suffix(".mag.part")
+    partial.write_text(text)
+    os.replace(partial, output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,579 @@
+# ----------------------------------------------------------------------------
+# layout.py: virtual grid placement and rule check
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import tomllib
+from collections import defaultdict
+
+from .parse import DEVICE_KINDS, StickError, fingers_width
+
+GRID = 5  # nm
+
+
+def snap_down(value):
+    return int(math.floor(value / GRID + 1e-9)) * GRID
+
+
+def nm(microns):
+    return round(microns * 1000)
+
+
+@dataclasses.dataclass
+class Rules:
+    values: dict
+    template: dict
+
+    def __getitem__(self, name):
+        return nm(self.values[name])
+
+
+def load_rules(path):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    return Rules(table["rules"], table["template"])
+
+
+@dataclasses.dataclass
+class Shape:
+    layer: str          # diff poly licon_d licon_p li mcon met1
+    x0: int
+    x1: int
+    y0: int
+    y1: int
+    net: tuple = None   # connected piece on its own layer
+    kind: str = ""      # n or p for diffusion
+    gate: tuple = None  # (diffusion run, y0, y1) where this poly is a gate
+    height: int = 0     # diffusion height where this shape sits
+    where: tuple = None  # (plane, row, column) for messages
+
+    def moved(self, dx, dy):
+        return dataclasses.replace(self, x0=self.x0 + dx, x1=self.x1 + dx, y0=self.y0 + dy, y1=self.y1 + dy)
+
+    def flipped(self):
+        return dataclasses.replace(self, y0=-self.y1, y1=-self.y0)
+
+
+# ----------------------------------------------------------------------------
+# Spacing rules between shapes
+# ----------------------------------------------------------------------------
+
+def spacing(rules, one, other):
+    """Least gap between two shapes, or None where no rule applies."""
+    pair = {one.layer, other.layer}
+    if pair == {"diff"}:
+        return rules["difftap.3"] if one.net != other.net else None
+    if pair == {"poly"}:
+        return rules["poly.2"] if one.net != other.net else None
+    if pair == {"poly", "diff"}:
+        poly, diff = (one, other) if one.layer == "poly" else (other, one)
+        if poly.gate and poly.gate[0] == diff.net and diff.height <= poly.gate[2] - poly.gate[1]:
+            return None
+        return rules["poly.4"]
+    if pair == {"licon_d"}:
+        return rules["licon.2"]
+    if pair == {"licon_p"}:
+        return rules["licon.15"] * 2 + rules["npc.2"]
+    if pair == {"licon_d", "licon_p"}:
+        return rules["licon.14"]
+    if pair == {"licon_d", "poly"}:
+        return rules["licon.11"]
+    if pair == {"licon_p", "diff"}:
+        return rules["licon.14"]
+    if pair == {"li"}:
+        return rules["li.3"] if one.net != other.net else None
+    if pair == {"mcon"}:
+        return rules["ct.2"]
+    if pair == {"met1"}:
+        return rules["m1.2"] if one.net != other.net else None
+    return None
+
+
+def margin(rules, layer):
+    """Least distance from a shape to the cell's side: half the spacing to a neighbour."""
+    return {"diff": rules["difftap.3"] // 2, "poly": snap_up(rules["poly.2"] / 2), "li": snap_up(rules["li.3"] / 2),
+            "met1": rules["m1.2"] // 2, "licon_d": snap_up(rules["licon.2"] / 2),
+            "licon_p": rules["licon.15"] + snap_up(rules["npc.2"] / 2), "mcon": snap_up(rules["ct.2"] / 2)}[layer]
+
+
+def snap_up(value):
+    return int(math.ceil(value / GRID - 1e-9)) * GRID
+
+
+def gap(one, other):
+    return max(other.x0 - one.x1, one.x0 - other.x1), max(other.y0 - one.y1, one.y0 - other.y1)
+
+
+# ----------------------------------------------------------------------------
+# Connectivity
+# ----------------------------------------------------------------------------
+
+# Directions a character connects on each layer: h left and right, v up and down.
+BACK_LAYERS = {"l": {"li": "hv"}, "|": {"li": "v"}, "m": {"met1": "hv"}, "-": {"met1": "h"}, "v": {"li": "hv", "met1": "hv"},
+               "+": {"li": "v", "met1": "h"}, "x": {"li": "h", "met1": "v"}}
+
+
+class Pieces:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, key):
+        self.parent.setdefault(key, key)
+        while self.parent[key] != key:
+            self.parent[key] = self.parent[self.parent[key]]
+            key = self.parent[key]
+        return key
+
+    def join(self, one, other):
+        self.parent[self.find(one)] = self.find(other)
+
+
+class Layout:
+    """A stick diagram placed on the rule table's pitches."""
+
+    def __init__(self, stick, rules):
+        self.stick, self.rules = stick, rules
+        self.base, self.back = stick.base.rows, stick.back.rows
+        self.nrows, self.ncols = len(self.base), len(self.base[0])
+        self.rails = self.find_rails()
+        self.check_characters()
+        self.runs = self.find_runs()
+        self.fingers, self.heights = self.device_heights()
+        self.pieces = self.connect()
+        self.shapes = {(row, column): self.point_shapes(row, column) for row in range(self.nrows) for column in range(self.ncols)}
+
+    def fail(self, plane, row, column, message):
+        line, place = self.stick.where(plane, row, column)
+        raise StickError(self.stick.path, line, place, message)
+
+    # ------------------------------------------------------------------
+    # Reading the grid
+    # ------------------------------------------------------------------
+
+    def find_rails(self):
+        rails = [row for row in range(self.nrows) if all(char == "=" for char in self.back[row])]
+        for row in range(self.nrows):
+            for column, char in enumerate(self.back[row]):
+                if char == "=" and row not in rails:
+                    self.fail("back", row, column, "'=' marks a rail row and fills it")
+            if row in rails and any(char != "." for char in self.base[row]):
+                column = next(index for index, char in enumerate(self.base[row]) if char != ".")
+                self.fail("base", row, column, "nothing is drawn in the base grid on a rail row")
+        wanted = self.stick.height + 1
+        if len(rails) != wanted or rails[0] != 0 or rails[-1] != self.nrows - 1:
+            self.fail("back", 0, 0, f"a height of {self.stick.height} needs {wanted} rail rows, the first and last among them")
+        return rails
+
+    def check_characters(self):
+        for row in range(self.nrows):
+            for column in range(self.ncols):
+                char, above = self.base[row][column], self.back[row][column]
+                if char in "co" and "li" not in BACK_LAYERS.get(above, {"li": ""} if above in self.stick.pins else {}):
+                    self.fail("base", row, column, f"contact '{char}' has no li1 above it in the back grid")
+        placed = {char for row in self.back for char in row}
+        for letter, pin in self.stick.pins.items():
+            if letter not in placed:
+                raise StickError(self.stick.path, 1, 1, f"pin {pin.name} ('{letter}') is placed nowhere in the back grid")
+
+    def kind_of(self, char):
+        if char in self.stick.devices:
+            return DEVICE_KINDS[self.stick.devices[char].kind]
+        return char if char in "np" else None
+
+    def find_runs(self):
+        """{(row, column): run number} for every diffusion cell, with each run's kind."""
+        runs, self.run_kind, number = {}, {}, 0
+        for row in range(self.nrows):
+            column = 0
+            while column < self.ncols:
+                if self.base[row][column] not in "npc" and self.base[row][column] not in self.stick.devices:
+                    column += 1
+                    continue
+                start = column
+                while column < self.ncols and (self.base[row][column] in "npc" or self.base[row][column] in self.stick.devices):
+                    column += 1
+                cells = list(range(start, column))
+                chars = [self.base[row][index] for index in cells]
+                kinds = {self.kind_of(char) for char in chars} - {None}
+                if not kinds:
+                    self.fail("base", row, start, "diffusion contact with no diffusion or device beside it")
+                if len(kinds) > 1:
+                    self.fail("base", row, start, "a diffusion run mixes n and p")
+                if chars[0] != "c" or chars[-1] != "c":
+                    self.fail("base", row, start if chars[0] != "c" else column - 1, "a diffusion run must begin and end with a contact")
+                for index in range(len(chars) - 1):
+                    if chars[index] in self.stick.devices and chars[index + 1] in self.stick.devices:
+                        self.fail("base", row, cells[index + 1], "two gates meet with no diffusion between them")
+                for index in cells:
+                    runs[row, index] = number
+                self.run_kind[number] = kinds.pop()
+                number += 1
+        return runs
+
+    def device_heights(self):
+        counts = defaultdict(list)
+        for row in range(self.nrows):
+            for column, char in enumerate(self.base[row]):
+                if char in self.stick.devices:
+                    counts[char].append((row, column))
+        fingers, heights = {}, {}
+        for letter, device in self.stick.devices.items():
+            if not counts[letter]:
+                raise StickError(self.stick.path, device.line, 1, f"device '{letter}' is drawn nowhere")
+            width = fingers_width(device, len(counts[letter]))
+            row, column = counts[letter][0]
+            if width < self.rules["difftap.1"]:
+                self.fail("base", row, column, f"finger width {width / 1000:g} um of '{letter}' is below difftap.1 ({self.rules.values['difftap.1']:g} um)")
+            if snap_down(nm(device.length)) < self.rules["poly.1a"]:
+                self.fail("base", row, column, f"length {device.length:g} um of '{letter}' is below poly.1a ({self.rules.values['poly.1a']:g} um)")
+            if nm(device.length) % (2 * GRID):
+                self.fail("base", row, column, f"length {device.length:g} um of '{letter}' is no multiple of 10 nm")
+            fingers[letter] = len(counts[letter])
+            for place in counts[letter]:
+                heights[place] = width
+        return fingers, heights
+
+    def connect(self):
+        pieces = Pieces()
+        for row in range(self.nrows):
+            for column in range(self.ncols):
+                for layer, ways in self.layers_at(row, column).items():
+                    pieces.find((layer, row, column))
+                    for drow, dcolumn, way in ((0, 1, "h"), (1, 0, "v")):
+                        other = (row + drow, column + dcolumn)
+                        if other[0] >= self.nrows or other[1] >= self.ncols or way not in ways:
+                            continue
+                        if way in self.layers_at(*other).get(layer, ""):
+                            pieces.join((layer, row, column), (layer, *other))
+        return pieces
+
+    def layers_at(self, row, column):
+        """{layer: directions it connects} for one grid cell."""
+        char, above = self.base[row][column], self.back[row][column]
+        found = {}
+        if row in self.rails:
+            return {"li": "hv", "met1": "hv"}
+        if char in self.stick.devices:
+            found["poly"], found["diff"] = "v", "h"
+        elif char in "np":
+            found["diff"] = "h"
+        elif char == "c":
+            found["diff"], found["li"] = "h", "hv"
+        elif char == "o":
+            found["poly"], found["li"] = "hv", "hv"
+        elif char == "g":
+            found["poly"] = "hv"
+        back = BACK_LAYERS.get(above, {"li": "hv"} if above in self.stick.pins else {})
+        for layer, ways in back.items():
+            found[layer] = "".join(sorted(set(found.get(layer, "")) | set(ways))) if char != "c" or layer != "li" else ways
+        return found
+
+    def net(self, layer, row, column):
+        if layer == "diff":
+            return ("diff", self.runs[row, column])
+        return self.pieces.find((layer, row, column))
+
+    # ------------------------------------------------------------------
+    # Shapes of one grid cell, about its grid point
+    # ------------------------------------------------------------------
+
+    def diffusion_height(self, row, column):
+        if (row, column) in self.heights:
+            return self.heights[row, column]
+        near = [self.heights[row, other] for other in (column - 1, column + 1) if (row, other) in self.heights]
+        if near:
+            return max(near)
+        run = self.runs[row, column]
+        return max(height for (line, other), height in self.heights.items() if line == row and self.runs.get((line, other)) == run)
+
+    def poly_width(self, row, column):
+        """A poly wire in a gate's column is as wide as that gate is long."""
+        lengths = []
+        for step in (-1, 1):
+            line = row
+            while 0 <= line < self.nrows and "v" in self.layers_at(line, column).get("poly", ""):
+                char = self.base[line][column]
+                if char in self.stick.devices:
+                    lengths.append(nm(self.stick.devices[char].length))
+                    break
+                line += step
+        return max(lengths, default=self.rules["poly.1a"])
+
+    def point_shapes(self, row, column):
+        rules, char, above = self.rules, self.base[row][column], self.back[row][column]
+        where, shapes = (row, column), []
+
+        def add(layer, x0, x1, y0, y1, **extra):
+            net = self.net(layer, row, column) if layer in ("diff", "poly", "li", "met1") else None
+            shapes.append(Shape(layer, x0, x1, y0, y1, net=net, where=where, **extra))
+
+        if row in self.rails:
+            return shapes
+        half_licon = rules["licon.1"] // 2
+        if char in self.stick.devices:
+            height, length = self.heights[row, column], nm(self.stick.devices[char].length)
+            low = -snap_down(height / 2)
+            add("diff", -length // 2, length // 2, low, low + height, kind=self.run_kind[self.runs[row, column]], height=height)
+            add("poly", -length // 2, length // 2, low - rules["poly.8"], low + height + rules["poly.8"],
+                gate=(self.net("diff", row, column), low, low + height))
+        elif char in "np":
+            height = self.diffusion_height(row, column)
+            low = -snap_down(height / 2)
+            add("diff", 0, 0, low, low + height, kind=self.run_kind[self.runs[row, column]], height=height)
+        elif char == "c":
+            height = self.diffusion_height(row, column)
+            low = -snap_down(height / 2)
+            reach = half_licon + rules["licon.5a"]
+            add("diff", -reach, reach, low, low + height, kind=self.run_kind[self.runs[row, column]], height=height)
+            pitch = rules["licon.1"] + rules["licon.2"]
+            cuts = max(1, (height - 2 * rules["licon.5c"] + rules["licon.2"]) // pitch)
+            span = cuts * pitch - rules["licon.2"]
+            if span > height - 2 * rules["licon.5c"]:
+                self.fail("base", row, column, f"diffusion {height / 1000:g} um high cannot enclose a contact")
+            first = low + snap_down((height - span) / 2)
+            for cut in range(cuts):
+                bottom = first + cut * pitch
+                add("licon_d", -half_licon, half_licon, bottom, bottom + rules["licon.1"])
+            add("li", -half_licon, half_licon, first - rules["li.5"], first + span + rules["li.5"])
+        elif char == "o":
+            # pads lie along the row, where the middle of a cell has room
+            add("poly", -half_licon - rules["licon.8a"], half_licon + rules["licon.8a"], -half_licon - rules["licon.8"], half_licon + rules["licon.8"])
+            add("licon_p", -half_licon, half_licon, -half_licon, half_licon)
+            reach = max(half_licon + rules["li.5"], snap_up(rules.values["li.6"] * 1e6 / rules["li.1"] / 2))
+            add("li", -reach, reach, -half_licon, half_licon)
+        elif char == "g":
+            width = self.poly_width(row, column)
+            add("poly", -width // 2, width // 2, -rules["poly.1a"] // 2, rules["poly.1a"] // 2)
+
+        back = BACK_LAYERS.get(above, {"li": "hv"} if above in self.stick.pins else {})
+        half_li, half_m1 = rules["li.1"] // 2, rules["m1.1"] // 2
+        if "li" in back and char not in "co":
+            add("li", -half_li, half_li, -half_li, half_li)
+        if above == "v":
+            half_mcon = rules["ct.1"] // 2
+            pad = half_mcon + max(rules["m1.5"], snap_up(math.sqrt(rules.values["m1.6"]) * 500 - half_mcon))
+            add("mcon", -half_mcon, half_mcon, -half_mcon, half_mcon)
+            add("met1", -pad, pad, -pad, pad)
+        elif "met1" in back:
+            add("met1", -half_m1, half_m1, -half_m1, half_m1)
+        return shapes
+
+    # ------------------------------------------------------------------
+    # Placement
+    # ------------------------------------------------------------------
+
+    def place(self):
+        self.x = self.place_columns()
+        self.width = self.stick.sites * nm(self.rules.template["site_width"])
+        self.height = self.stick.height * nm(self.rules.template["row_height"])
+        self.y = self.place_rows()
+        self.final = self.all_shapes()
+        self.check()
+        return self
+
+    def place_columns(self):
+        rules, x = self.rules, []
+        for column in range(self.ncols):
+            least = x[-1] + GRID if x else 0
+            for row in range(self.nrows):
+                for shape in self.shapes[row, column]:
+                    least = max(least, margin(rules, shape.layer) - shape.x0)
+                for before in range(column):
+                    for one in self.shapes[row, before]:
+                        for other in self.shapes[row, column]:
+                            space = spacing(rules, one, other)
+                            if space is None or one.y0 - space >= other.y1 or other.y0 >= one.y1 + space:
+                                continue
+                            least = max(least, x[before] + one.x1 + space - other.x0)
+            x.append(least)
+        used = max([x[column] + shape.x1 + margin(rules, shape.layer) for (row, column), shapes in self.shapes.items() for shape in shapes], default=0)
+        room = self.stick.sites * nm(rules.template["site_width"])
+        if used > room:
+            raise StickError(self.stick.path, 1, 1, f"the cell needs {used / 1000:g} um, more than {self.stick.sites} sites ({room / 1000:g} um)")
+        shift = snap_down((room - used) / 2)
+        return [value + shift for value in x]
+
+    def row_shapes(self, row):
+        """Shapes of a row with its horizontal wires, x placed, y about the row."""
+        found = []
+        for column in range(self.ncols):
+            found += [shape.moved(self.x[column], 0) for shape in self.shapes[row, column]]
+        for column in range(self.ncols - 1):
+            found += self.horizontal_wires(row, column, 0)
+        return found
+
+    def rail_shapes(self, row, y):
+        rules, template = self.rules, self.rules.template
+        half_rail, half_li = nm(template["rail_width"]) // 2, nm(template["rail_li"]) // 2
+        net_li, net_m1 = self.net("li", row, 0), self.net("met1", row, 0)
+        found = [Shape("met1", 0, self.width, y - half_rail, y + half_rail, net=net_m1), Shape("li", 0, self.width, y - half_li, y + half_li, net=net_li)]
+        site, half_mcon = nm(template["site_width"]), rules["ct.1"] // 2
+        for index in range(self.width // site):
+            middle = index * site + site // 2
+            found.append(Shape("mcon", middle - half_mcon, middle + half_mcon, y - half_mcon, y + half_mcon))
+        return found
+
+    def place_rows(self):
+        rules, template = self.rules, self.rules.template
+        y = {}
+        for index, row in enumerate(self.rails):
+            y[row] = (len(self.rails) - 1 - index) * nm(template["row_height"])
+        for top, bottom in zip(self.rails, self.rails[1:]):
+            ground_below = (len(self.rails) - 1 - self.rails.index(bottom)) % 2 == 0
+            self.place_band(y, top, bottom, ground_below)
+        return [y[row] for row in range(self.nrows)]
+
+    def place_band(self, y, top, bottom, ground_below):
+        """Rows between two rails, in a frame whose height is measured from VGND."""
+        rules, template = self.rules, self.rules.template
+        sign = 1 if ground_below else -1
+        ground, power = (bottom, top) if ground_below else (top, bottom)
+        origin = y[ground]
+        order = list(range(bottom - 1, top, -1)) if ground_below else list(range(top + 1, bottom))
+        pitch = nm(template["row_height"])
+        well = nm(template["nwell_bottom"])
+
+        def shapes_of(row):
+            if row in self.rails:
+                return [shape if sign > 0 else shape.flipped() for shape in self.rail_shapes(row, 0)]
+            return [shape if sign > 0 else shape.flipped() for shape in self.row_shapes(row)]
+
+        frame = {ground: 0, power: pitch}
+        rows = [ground] + order + [power]
+        cached = {row: shapes_of(row) for row in rows}
+
+        def need(low, high):
+            least = GRID
+            for one in cached[low]:
+                for other in cached[high]:
+                    space = spacing(rules, one, other)
+                    if space is None or other.x0 >= one.x1 + space or one.x0 >= other.x1 + space:
+                        continue
+                    least = max(least, one.y1 + space - other.y0)
+            return least
+
+        needs = {}
+
+        def between(low, high):
+            if (low, high) not in needs:
+                needs[low, high] = need(low, high)
+            return needs[low, high]
+
+        for position, row in enumerate(order, 1):
+            least = max(frame[rows[earlier]] + between(rows[earlier], row) for earlier in range(position))
+            for shape in cached[row]:
+                if shape.layer == "diff" and shape.kind == "p":
+                    least = max(least, well + rules["difftap.8"] - shape.y0)
+            frame[row] = least
+            for shape in cached[row]:
+                if shape.layer == "diff" and shape.kind == "n" and least + shape.y1 > well - rules["difftap.9"]:
+                    self.fail("base", row, 0, f"n diffusion of this row cannot stay {rules.values['difftap.9']:g} um below the n-well")
+        early = {row: frame[row] for row in order}
+        first_p = next((position for position, row in enumerate(order) if any(shape.layer == "diff" and shape.kind == "p" for shape in cached[row])), len(order))
+        for position in range(len(order) - 1, first_p - 1, -1):
+            row = order[position]
+            frame[row] = min(frame[rows[later]] - between(row, rows[later]) for later in range(position + 2, len(rows)))
+            if frame[row] < early[row]:
+                self.fail("base", row, 0, f"this row does not fit in the cell's height ({(early[row] - frame[row]) / 1000:g} um short)")
+        for position in range(first_p):
+            row = order[position]
+            later = min(frame[rows[index]] - between(row, rows[index]) for index in range(position + 2, len(rows)))
+            if frame[row] > later:
+                self.fail("base", row, 0, f"this row does not fit in the cell's height ({(frame[row] - later) / 1000:g} um short)")
+        for row in order:
+            y[row] = origin + sign * frame[row]
+
+    # ------------------------------------------------------------------
+    # Final geometry
+    # ------------------------------------------------------------------
+
+    def horizontal_wires(self, row, column, y):
+        """Wires from one grid cell to the next on its right, about height y."""
+        found = []
+        left, right = self.shapes[row, column], self.shapes[row, column + 1]
+        x0, x1 = self.x[column], self.x[column + 1]
+        for layer, ways in self.layers_at(row, column).items():
+            if "h" not in ways or "h" not in self.layers_at(row, column + 1).get(layer, ""):
+                continue
+            ends = [shape for shape in left + right if shape.layer == layer]
+            if layer == "diff":
+                thick = min(shape.height for shape in ends)
+                low = -snap_down(thick / 2)
+                found.append(Shape("diff", x0, x1, y + low, y + low + thick, net=self.net(layer, row, column), kind=ends[0].kind, height=thick))
+                continue
+            thick = min(shape.y1 - shape.y0 for shape in ends)
+            half = snap_down(thick / 2)
+            found.append(Shape(layer, x0, x1, y - half, y - half + thick, net=self.net(layer, row, column), where=(row, column)))
+        return found
+
+    def vertical_wires(self, row, column):
+        """Wires from one grid cell to the one below it."""
+        found, below = [], row + 1
+        for layer, ways in self.layers_at(row, column).items():
+            if layer == "diff" or "v" not in ways or "v" not in self.layers_at(below, column).get(layer, ""):
+                continue
+            if row in self.rails and below in self.rails:
+                continue
+            upper, lower = self.shapes[row, column], self.shapes[below, column]
+            ends = [shape for shape in upper + lower if shape.layer == layer]
+            thick = min(shape.x1 - shape.x0 for shape in ends)
+            half, x = snap_down(thick / 2), self.x[column]
+            shape = Shape(layer, x - half, x - half + thick, self.y[below], self.y[row], net=self.net(layer, row, column), where=(row, column))
+            gates = [(one, self.y[row] if one in upper else self.y[below]) for one in ends if one.gate]
+            if len(gates) == 1:
+                owner, at = gates[0]
+                shape.gate = (owner.gate[0], owner.gate[1] + at, owner.gate[2] + at)
+            found.append(shape)
+        return found
+
+    def all_shapes(self):
+        found = []
+        for row in range(self.nrows):
+            if row in self.rails:
+                found += self.rail_shapes(row, self.y[row])
+                continue
+            for column in range(self.ncols):
+                for shape in self.shapes[row, column]:
+                    placed = shape.moved(self.x[column], self.y[row])
+                    if placed.gate:
+                        placed.gate = (shape.gate[0], shape.gate[1] + self.y[row], shape.gate[2] + self.y[row])
+                    found.append(placed)
+            for column in range(self.ncols - 1):
+                found += self.horizontal_wires(row, column, self.y[row])
+        for row in range(self.nrows - 1):
+            for column in range(self.ncols):
+                found += self.vertical_wires(row, column)
+        return found
+
+    def check(self):
+        """Every spacing of the table holds between the placed shapes."""
+        rules, shapes = self.rules, sorted(self.final, key=lambda shape: shape.x0)
+        reach = max(rules["licon.15"] * 2 + rules["npc.2"], rules["difftap.3"])
+        for index, one in enumerate(shapes):
+            for other in shapes[index + 1:]:
+                if other.x0 > one.x1 + reach:
+                    break
+                space = spacing(rules, one, other)
+                if space is None:
+                    continue
+                across, up = gap(one, other)
+                if across < space and up < space:
+                    place = one.where or other.where
+                    plane = "back" if one.layer in ("li", "met1", "mcon") else "base"
+                    if place:
+                        self.fail(plane, place[0], place[1], f"{one.layer} and {other.layer} lie {max(across, up) / 1000:g} um apart, closer than {space / 1000:g} um")
+                    raise StickError(self.stick.path, 1, 1, f"{one.layer} and {other.layer} near the rails lie too close")
+        well_low, well_high = self.well_band()
+        for shape in self.final:
+            if shape.layer == "diff" and shape.kind == "p" and (shape.y0 < well_low + rules["difftap.8"] or shape.y1 > well_high - rules["difftap.8"]):
+                self.fail("base", *shape.where, "p diffusion outside the n-well's enclosure")
+            if shape.layer == "diff" and shape.kind == "n" and shape.y1 > well_low - rules["difftap.9"] and shape.y0 < well_high + rules["difftap.9"]:
+                self.fail("base", *shape.where, "n diffusion too close to the n-well")
+
+    def well_band(self):
+        template = self.rules.template
+        bottom = nm(template["nwell_bottom"])
+        if self.stick.height == 1:
+            return bottom, self.height + nm(template["nwell_top"])
+        return bottom, self.height - bottom
