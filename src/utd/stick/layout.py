@@ -80,7 +80,8 @@ def spacing(rules, one, other):
     if pair == {"licon_d", "poly"}:
         return rules["licon.11"]
     if pair == {"licon_p", "diff"}:
-        return rules["licon.14"]
+        diff = one if one.layer == "diff" else other
+        return max(rules["licon.14"], rules["licon.9"] + rules["psdm.5a"]) if diff.kind == "p" else rules["licon.14"]
     if pair == {"li"}:
         return rules["li.3"] if one.net != other.net else None
     if pair == {"mcon"}:
@@ -99,6 +100,10 @@ def margin(rules, layer):
 
 def snap_up(value):
     return int(math.ceil(value / GRID - 1e-9)) * GRID
+
+
+# Layers that no rail covers, kept half a spacing inside the row's edges
+EDGE_LAYERS = ("diff", "poly", "licon_d", "licon_p")
 
 
 def gap(one, other):
@@ -300,6 +305,12 @@ class Layout:
                 line += step
         return max(lengths, default=self.rules["poly.1a"])
 
+    def poly_runs_vertically(self, row, column):
+        near = [(row + step, column, "v") for step in (-1, 1)] + [(row, column + step, "h") for step in (-1, 1)]
+        ways = {way for line, other, way in near if 0 <= line < self.nrows and 0 <= other < self.ncols
+                and way in self.layers_at(line, other).get("poly", "")}
+        return ways == {"v"}
+
     def point_shapes(self, row, column):
         rules, char, above = self.rules, self.base[row][column], self.back[row][column]
         where, shapes = (row, column), []
@@ -337,8 +348,12 @@ class Layout:
                 add("licon_d", -half_licon, half_licon, bottom, bottom + rules["licon.1"])
             add("li", -half_licon, half_licon, first - rules["li.5"], first + span + rules["li.5"])
         elif char == "o":
-            # pads lie along the row, where the middle of a cell has room
-            add("poly", -half_licon - rules["licon.8a"], half_licon + rules["licon.8a"], -half_licon - rules["licon.8"], half_licon + rules["licon.8"])
+            # the poly pad lies along its poly, the li1 pad along the row
+            wide, narrow = half_licon + rules["licon.8a"], half_licon + rules["licon.8"]
+            if self.poly_runs_vertically(row, column):
+                add("poly", -narrow, narrow, -wide, wide)
+            else:
+                add("poly", -wide, wide, -narrow, narrow)
             add("licon_p", -half_licon, half_licon, -half_licon, half_licon)
             reach = max(half_licon + rules["li.5"], snap_up(rules.values["li.6"] * 1e6 / rules["li.1"] / 2))
             add("li", -reach, reach, -half_licon, half_licon)
@@ -465,20 +480,26 @@ class Layout:
             for shape in cached[row]:
                 if shape.layer == "diff" and shape.kind == "p":
                     least = max(least, well + rules["difftap.8"] - shape.y0)
+                if shape.layer in EDGE_LAYERS:
+                    least = max(least, margin(rules, shape.layer) - shape.y0)
             frame[row] = least
             for shape in cached[row]:
                 if shape.layer == "diff" and shape.kind == "n" and least + shape.y1 > well - rules["difftap.9"]:
                     self.fail("base", row, 0, f"n diffusion of this row cannot stay {rules.values['difftap.9']:g} um below the n-well")
         early = {row: frame[row] for row in order}
         first_p = next((position for position, row in enumerate(order) if any(shape.layer == "diff" and shape.kind == "p" for shape in cached[row])), len(order))
+        def ceiling(row):
+            """Highest place below the VPWR edge, which a mirrored row above may reach too."""
+            return min([pitch - margin(rules, shape.layer) - shape.y1 for shape in cached[row] if shape.layer in EDGE_LAYERS], default=pitch)
+
         for position in range(len(order) - 1, first_p - 1, -1):
             row = order[position]
-            frame[row] = min(frame[rows[later]] - between(row, rows[later]) for later in range(position + 2, len(rows)))
+            frame[row] = min([frame[rows[later]] - between(row, rows[later]) for later in range(position + 2, len(rows))] + [ceiling(row)])
             if frame[row] < early[row]:
                 self.fail("base", row, 0, f"this row does not fit in the cell's height ({(early[row] - frame[row]) / 1000:g} um short)")
         for position in range(first_p):
             row = order[position]
-            later = min(frame[rows[index]] - between(row, rows[index]) for index in range(position + 2, len(rows)))
+            later = min([frame[rows[index]] - between(row, rows[index]) for index in range(position + 2, len(rows))] + [ceiling(row)])
             if frame[row] > later:
                 self.fail("base", row, 0, f"this row does not fit in the cell's height ({(frame[row] - later) / 1000:g} um short)")
         for row in order:
