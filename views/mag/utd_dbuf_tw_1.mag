@@ -13,12 +13,12 @@ rect 475 63 505 147
 rect 733 63 763 147
 rect 831 53 861 158
 << scpmoshvt >>
-rect 109 384 309 468
-rect 365 384 395 468
-rect 475 351 505 501
-rect 561 351 591 501
-rect 647 351 677 501
-rect 733 351 763 501
+rect 109 380 309 464
+rect 365 380 395 464
+rect 475 347 505 497
+rect 561 347 591 497
+rect 647 347 677 497
+rect 733 347 763 497
 << ndiff >>
 rect 312 53 365 88
 rect 312 88 320 122
@@ -49,51 +49,51 @@ rect 861 88 913 122
 rect 861 122 955 158
 rect 947 88 955 122
 << pdiff >>
-rect 56 384 109 409
-rect 56 409 64 443
-rect 56 443 109 468
-rect 98 409 109 443
-rect 309 384 365 409
-rect 309 409 320 443
-rect 309 443 365 468
-rect 354 409 365 443
-rect 395 384 418 409
-rect 395 409 475 443
-rect 395 443 418 468
-rect 410 351 475 375
-rect 410 375 418 384
-rect 410 468 418 477
-rect 410 477 475 501
-rect 452 375 475 409
-rect 452 443 475 477
-rect 505 351 561 375
-rect 505 375 516 409
-rect 505 409 561 443
-rect 505 443 516 477
-rect 505 477 561 501
-rect 550 375 561 409
-rect 550 443 561 477
-rect 591 351 647 375
-rect 591 375 602 409
-rect 591 409 647 443
-rect 591 443 602 477
-rect 591 477 647 501
-rect 636 375 647 409
-rect 636 443 647 477
-rect 677 351 733 375
-rect 677 375 688 409
-rect 677 409 733 443
-rect 677 443 688 477
-rect 677 477 733 501
-rect 722 375 733 409
-rect 722 443 733 477
-rect 763 351 828 375
-rect 763 375 786 409
-rect 763 409 828 443
-rect 763 443 786 477
-rect 763 477 828 501
-rect 820 375 828 409
-rect 820 443 828 477
+rect 56 380 109 405
+rect 56 405 64 439
+rect 56 439 109 464
+rect 98 405 109 439
+rect 309 380 365 405
+rect 309 405 320 439
+rect 309 439 365 464
+rect 354 405 365 439
+rect 395 380 418 405
+rect 395 405 475 439
+rect 395 439 418 464
+rect 410 347 475 371
+rect 410 371 418 380
+rect 410 464 418 473
+rect 410 473 475 497
+rect 452 371 475 405
+rect 452 439 475 473
+rect 505 347 561 371
+rect 505 371 516 405
+rect 505 405 561 439
+rect 505 439 516 473
+rect 505 473 561 497
+rect 550 371 561 405
+rect 550 439 561 473
+rect 591 347 647 371
+rect 591 371 602 405
+rect 591 405 647 439
+rect 591 439 602 473
+rect 591 473 647 497
+rect 636 371 647 405
+rect 636 439 647 473
+rect 677 347 733 371
+rect 677 371 688 405
+rect 677 405 733 439
+rect 677 439 688 473
+rect 677 473 733 497
+rect 722 371 733 405
+rect 722 439 733 473
+rect 763 347 828 371
+rect 763 371 786 405
+rect 763 405 828 439
+rect 763 439 786 473
+rect 763 473 828 497
+rect 820 371 828 405
+rect 820 439 828 473
 << ndiffc >>
 rect 320 88 354 122
 rect 418 88 452 122
@@ -102,59 +102,59 @@ rect 688 88 722 122
 rect 786 88 820 122
 rect 913 88 947 122
 << pdiffc >>
-rect 64 409 98 443
-rect 320 409 354 443
-rect 418 375 452 409
-rect 418 443 452 477
-rect 516 375 550 409
-rect 516 443 550 477
-rect 602 375 636 409
-rect 602 443 636 477
-rect 688 375 722 409
-rect 688 443 722 477
-rect 786 375 820 409
-rect 786 443 820 477
+rect 64 405 98 439
+rect 320 405 354 439
+rect 418 371 452 405
+rect 418 439 452 473
+rect 516 371 550 405
+rect 516 439 550 473
+rect 602 371 636 405
+rect 602 439 636 473
+rect 688 371 722 405
+rect 688 439 722 473
+rect 786 371 820 405
+rect 786 439 820 473
 << poly >>
-rect 109 358 309 384
-rect 109 468 309 494
-rect 176 255 242 265
-rect 176 265 192 299
-rect 176 299 242 358
-rect 226 265 242 299
-rect 347 186 413 196
-rect 347 196 363 230
-rect 347 230 413 240
+rect 109 354 309 380
+rect 109 464 309 490
+rect 182 249 236 265
+rect 182 265 192 299
+rect 182 299 236 354
+rect 226 265 236 299
+rect 353 180 407 196
+rect 353 196 363 230
+rect 353 230 407 246
 rect 365 27 395 53
-rect 365 158 395 186
-rect 365 240 395 384
-rect 365 468 395 494
-rect 397 196 413 230
+rect 365 158 395 180
+rect 365 246 395 380
+rect 365 464 395 490
+rect 397 196 407 230
 rect 475 37 505 63
 rect 475 147 505 266
 rect 475 266 602 296
-rect 475 296 505 351
-rect 475 501 505 527
+rect 475 296 505 347
+rect 475 497 505 523
 rect 561 296 602 298
 rect 561 298 677 308
-rect 561 308 591 351
-rect 561 501 591 527
+rect 561 308 591 347
+rect 561 497 591 523
 rect 586 254 652 264
 rect 586 264 602 266
 rect 636 264 652 266
 rect 636 266 763 296
 rect 636 296 677 298
-rect 647 308 677 351
-rect 647 501 677 527
+rect 647 308 677 347
+rect 647 497 677 523
 rect 733 37 763 63
 rect 733 147 763 266
-rect 733 296 763 351
-rect 733 501 763 527
-rect 813 186 879 196
-rect 813 196 829 230
-rect 813 230 879 240
+rect 733 296 763 347
+rect 733 497 763 523
+rect 819 180 873 196
+rect 819 196 829 230
+rect 819 230 873 246
 rect 831 27 861 53
-rect 831 158 861 186
-rect 863 196 879 230
+rect 831 158 861 180
+rect 863 196 873 230
 << polycont >>
 rect 192 265 226 299
 rect 363 196 397 230
@@ -165,54 +165,54 @@ rect 0 -17 29 17
 rect 0 527 29 561
 rect 63 -17 121 17
 rect 63 527 121 561
-rect 64 393 98 409
-rect 64 443 98 527
+rect 64 389 98 405
+rect 64 439 98 527
 rect 155 -17 213 17
 rect 155 527 213 561
 rect 176 265 192 299
-rect 192 299 226 409
+rect 192 299 226 405
 rect 226 265 242 299
 rect 247 -17 305 17
 rect 247 527 305 561
 rect 320 72 354 88
 rect 320 122 354 138
-rect 320 298 354 409
-rect 320 443 354 459
+rect 320 298 354 405
+rect 320 439 354 455
 rect 339 -17 397 17
 rect 339 527 397 561
 rect 347 196 363 230
 rect 397 196 413 230
 rect 418 17 452 88
 rect 418 122 452 138
-rect 418 359 452 375
-rect 418 409 452 443
-rect 418 477 452 527
+rect 418 355 452 371
+rect 418 405 452 439
+rect 418 473 452 527
 rect 431 -17 489 17
 rect 431 527 489 561
 rect 516 72 550 88
-rect 516 122 550 375
-rect 516 477 550 493
+rect 516 122 550 371
+rect 516 473 550 489
 rect 523 -17 581 17
 rect 523 527 581 561
 rect 586 264 602 298
-rect 602 359 636 375
-rect 602 409 636 443
-rect 602 477 636 527
+rect 602 355 636 371
+rect 602 405 636 439
+rect 602 473 636 527
 rect 615 -17 673 17
 rect 615 527 673 561
 rect 636 264 652 298
 rect 688 72 722 88
 rect 688 122 722 196
 rect 688 196 829 230
-rect 688 359 722 375
-rect 688 477 722 493
+rect 688 355 722 371
+rect 688 473 722 489
 rect 707 -17 765 17
 rect 707 527 765 561
 rect 786 72 820 88
 rect 786 122 820 138
-rect 786 359 820 375
-rect 786 409 820 443
-rect 786 477 820 527
+rect 786 355 820 371
+rect 786 405 820 439
+rect 786 473 820 527
 rect 799 -17 857 17
 rect 799 527 857 561
 rect 863 196 879 230
@@ -227,7 +227,7 @@ rect 29 -17 63 17
 rect 29 527 63 561
 rect 121 -17 155 17
 rect 121 527 155 561
-rect 192 409 226 443
+rect 192 405 226 439
 rect 213 -17 247 17
 rect 213 527 247 561
 rect 305 -17 339 17
@@ -238,13 +238,13 @@ rect 397 -17 431 17
 rect 397 527 431 561
 rect 489 -17 523 17
 rect 489 527 523 561
-rect 516 409 550 443
+rect 516 405 550 439
 rect 581 -17 615 17
 rect 581 527 615 561
 rect 602 264 636 298
 rect 673 -17 707 17
 rect 673 527 707 561
-rect 688 409 722 443
+rect 688 405 722 439
 rect 765 -17 799 17
 rect 765 527 799 561
 rect 786 88 820 122
@@ -264,12 +264,12 @@ rect 63 -17 121 17
 rect 63 527 121 561
 rect 155 -17 213 17
 rect 155 527 213 561
-rect 180 397 238 409
-rect 180 409 192 443
-rect 180 443 238 455
-rect 226 409 238 412
-rect 226 412 516 440
-rect 226 440 238 443
+rect 180 393 238 405
+rect 180 405 192 439
+rect 180 439 238 451
+rect 226 405 238 408
+rect 226 408 516 436
+rect 226 436 238 439
 rect 247 -17 305 17
 rect 247 527 305 561
 rect 308 76 366 88
@@ -288,15 +288,15 @@ rect 354 267 602 295
 rect 354 295 366 298
 rect 431 -17 489 17
 rect 431 527 489 561
-rect 504 397 562 409
-rect 504 409 516 412
-rect 504 440 516 443
-rect 504 443 562 455
+rect 504 393 562 405
+rect 504 405 516 408
+rect 504 436 516 439
+rect 504 439 562 451
 rect 523 -17 581 17
 rect 523 527 581 561
-rect 550 409 562 412
-rect 550 412 688 440
-rect 550 440 562 443
+rect 550 405 562 408
+rect 550 408 688 436
+rect 550 436 562 439
 rect 590 252 648 264
 rect 590 264 602 267
 rect 590 295 602 298
@@ -306,13 +306,13 @@ rect 615 527 673 561
 rect 636 264 648 267
 rect 636 267 913 295
 rect 636 295 648 298
-rect 676 397 734 409
-rect 676 409 688 412
-rect 676 440 688 443
-rect 676 443 734 455
+rect 676 393 734 405
+rect 676 405 688 408
+rect 676 436 688 439
+rect 676 439 734 451
 rect 707 -17 765 17
 rect 707 527 765 561
-rect 722 409 734 443
+rect 722 405 734 439
 rect 774 76 832 88
 rect 774 88 786 91
 rect 774 119 786 122
