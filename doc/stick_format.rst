@@ -15,9 +15,7 @@ The converter in ``src/utd/stick/`` reads the file and the rule table
 ``tech/rules.toml``. It places every column and row at the least pitch that the
 rule table allows, draws each element to the sizes of that table, checks the
 spacings between everything it has drawn and writes a Magic layout in sky130A's
-own layer names. ``make mag`` runs it for every cell as follows.
-
-.. code-block:: none
+own layer names. ``make mag`` runs it for every cell as follows::
 
    python -m utd.stick cells/CELL/CELL.stick -o build/mag/CELL.mag
 
@@ -91,14 +89,15 @@ poly.1a.
 
 The supplies VPWR, VGND, VPB and VNB are implicit and cannot be declared as pins.
 The ports are numbered in the order of the ``pin`` lines, followed by VPWR, VGND,
-VPB and VNB. The Hdl21 module of the cell must have the same ports.
+VPB and VNB.
 
 3. Grids
 ========
 
 A grid begins with a line that holds only ``base`` or ``back``. It ends at the
 first blank line after its first row, or where the other grid begins. Each grid is
-given once, and a whole-line comment may stand between its rows. Every row holds
+given once. A whole-line comment may stand between its rows, but a comment cannot
+follow a row on the same line. Every row holds
 one character per column, separated by white space. Only the order of the
 characters counts, so alignment serves the reader. All rows of both grids have the
 same number of columns, and the two grids have the same number of rows. A base
@@ -183,8 +182,9 @@ li1 (``l``, ``|``, ``v``, ``+``, ``x`` or a pin letter).
 Two neighbouring grid points are joined on a layer when both carry that layer and
 both connect in the direction between them. Points that touch only at a corner are
 not joined. The nets of the cell are the joined groups of each layer. Layers meet
-only at a ``c`` (diffusion to li1), an ``o`` (poly to li1) and a ``v`` (li1 to
-met1). A ``+`` or ``x`` carries li1 and met1 across each other without contact.
+only at a ``c`` (diffusion to li1), an ``o`` (poly to li1), a ``v`` (li1 to met1)
+and in the rails, which carry an mcon in every site. A ``+`` or ``x`` carries li1
+and met1 across each other without contact.
 
 At a ``c`` the li1 joins only in the directions of the back character above it, so
 a ``|`` over a ``c`` joins up and down. At an ``o`` the li1 joins in all four
@@ -195,7 +195,7 @@ their own.
 Diffusion joins only along a row. A diffusion run is an unbroken sequence of
 ``n``, ``p``, ``c`` and gate points in one row. A run must begin and end with a
 ``c``, must be all n or all p, and must have ``n``, ``p`` or ``c`` between any
-two gates. Two runs are never joined, even in neighbouring rows, so the source or
+two gates. Two runs are not joined, even in neighbouring rows, so the source or
 drain of one run reaches another run through li1 or met1.
 
 A back row made only of ``=`` is a rail row. The first and last rows of the grid
@@ -215,22 +215,20 @@ A device drawn at N gate points becomes N fingers in parallel, each with the
 device's length and a width of WIDTH / N rounded down to the 5 nm grid. The
 fingers may lie in one run or in several. Sign-off's LVS merges parallel fingers,
 so the schematic keeps one device of the full width. Each finger must be at least
-difftap.1 (0.15 um) wide. A finger next to a ``c`` must also be at least 0.29 um
-wide, because the contact's licon of 0.17 um needs licon.5c (0.06 um) of diffusion
-above and below it.
+difftap.1 (0.15 um) wide.
 
 The diffusion at an ``n``, ``p`` or ``c`` point is as high as the wider of the
 fingers beside it, or as the widest finger of its run where no finger is beside it.
+At a ``c`` it must be at least 0.29 um high, because the licon of 0.17 um needs
+licon.5c (0.06 um) of diffusion above and below it.
 
 6. Example
 ==========
 
-The file below is ``cells/utd_dbuf_tw_1/utd_dbuf_tw_1.stick``, the twin footed
-domino buffer. It is one row high and 11 sites (5.06 um) wide. Its parameters carry
+The file below is ``cells/utd_dbuf_tw_1/utd_dbuf_tw_1.stick`` without its banner,
+the twin footed domino buffer. It is one row high and 11 sites (5.06 um) wide. Its parameters carry
 the names that the cell's Hdl21 module takes (``k``, ``twin_w``, ``keeper_l`` and
-``pullup_w``), so a variant takes the same overrides in both sources.
-
-.. code-block:: none
+``pullup_w``), so a variant takes the same overrides in both sources::
 
    cell     utd_dbuf_tw_1
    height   1
@@ -297,7 +295,7 @@ places the rows.
      - li1 straps (``l``) in columns 0, 4, 8 and 12, which join the source
        contacts of the P row below to VPWR.
    * - 2
-     - 2.13
+     - 2.11
      - P row. One p run from column 0 to 12 holds the keeper K, the precharge
        device P and the output pull-up U, drawn at four gates and so folded into
        four fingers of 0.75 um. The contacts at columns 0, 4, 8 and 12 are VPWR.
@@ -348,18 +346,19 @@ The twin T is therefore gated by X, with its drain on A and its source on the fo
 node, as in the Hdl21 module. Rows 8 up to 3 are packed upward from VGND, and rows
 2 and 1, from the P row on, are pulled toward VPWR (section 7). Rows 3 and 4 and
 the straps of rows 1 and 8 lie only 5 nm from their neighbours, because no rule
-holds them further apart. The P row's 0.75 um fingers span 1.755 to 2.505 um,
-inside the n-well from 1.305 um.
+holds them further apart. The P row rises until its poly ends 0.105 um below the
+VPWR edge, so its 0.75 um fingers span 1.735 to 2.485 um, inside the n-well from
+1.305 um.
 
 7. Placement
 ============
 
 Columns are placed from left to right. Each column goes to the least x at which
 every shape of the column keeps the spacing of section 8 to every shape of the
-earlier columns in the same row, keeps its side margin from the cell's left edge
+earlier columns in the same row, keeps its edge margin from the cell's left edge
 and lies at least 5 nm right of the column before. Shapes are compared only where
 they overlap in y within the spacing. One x serves all rows, so the most crowded
-row sets each column. The side margins below are half the layer's spacing rule,
+row sets each column. The edge margins below are half the layer's spacing rule,
 rounded up to 5 nm, so that abutted cells keep the full spacing. The width used,
 with the right margin, must fit in the given sites, and the columns are then
 centred in the cell.
@@ -369,8 +368,8 @@ centred in the cell.
    :widths: 40 30 30
 
    * - Layer
-     - Rule halved
-     - Side margin (um)
+     - From rule
+     - Edge margin (um)
    * - Diffusion
      - difftap.3
      - 0.135
@@ -398,12 +397,14 @@ between two rails are placed in a frame measured from the VGND rail of that band
 In a double-height cell the upper band is mirrored, with VGND at its top. Rows are
 first placed from the VGND rail toward VPWR. Each goes to the least distance from
 every row below it, rail included, at which shapes that overlap in x keep their
-spacing. A row's shapes include the wires between its points. A row with p
-diffusion is raised further until its p diffusion lies difftap.8 (0.18 um) inside
-the n-well, whose lower edge is 1.305 um from VGND. Then the rows from the row
-nearest VPWR down to the first row that holds p diffusion are pulled toward VPWR as
-far as the rows above them allow, so the p row sits under its rail and the rows
-below it stay near VGND.
+spacing. A row's shapes include the wires between its points. Diffusion, poly and
+licon also keep their edge margin from the band's edges, which are the centre
+lines of its rails, so that mirrored rows abut cleanly. A row with p diffusion is
+raised further until its p diffusion lies difftap.8 (0.18 um) inside the n-well,
+whose lower edge is 1.305 um from VGND. Then the rows from the row nearest VPWR
+down to the first row that holds p diffusion are pulled toward VPWR as far as the
+rows above them and the VPWR edge allow, so the p row sits under its rail and the
+rows below it stay near VGND.
 
 The n-well is drawn as listed below. An n diffusion must stay difftap.9 (0.34 um)
 from it, and a p diffusion lies difftap.8 (0.18 um) inside it.
@@ -452,12 +453,14 @@ Each element is drawn about its grid point to the sizes below, taken from
        with licon.5c to the diffusion's top and bottom, centred. li1 0.17 um wide
        over the cuts, extended by li.5 (0.08 um) beyond the first and last.
    * - ``o``
-     - Poly pad 0.33 um along the row (licon.8a) by 0.27 um across it (licon.8),
-       one 0.17 um licon, and li1 0.33 by 0.17 um (li.5 along the row, large
-       enough for li.6).
+     - Poly pad 0.33 um along its poly (licon.8a) by 0.27 um across it
+       (licon.8). The pad stands upright where the poly at the contact runs only
+       up and down, and lies along the row otherwise. One 0.17 um licon, and li1
+       0.33 um along the row by 0.17 um (li.5 along the row, large enough for
+       li.6).
    * - ``g``
-     - Poly as wide as the gate reached up or down its column, or poly.1a where
-       none is reached, and poly.1a high.
+     - Poly as wide as the longer gate reached up or down its column, or poly.1a
+       where none is reached, and poly.1a high.
    * - li1 point
      - A 0.17 um square (li.1), except over a ``c`` or ``o``, where the contact's
        li1 serves.
@@ -505,9 +508,12 @@ converter.
    * - Diffusion licon, poly
      - licon.11
      - 0.055
-   * - Poly licon, diffusion
+   * - Poly licon, n diffusion
      - licon.14
      - 0.19
+   * - Poly licon, p diffusion
+     - licon.9 + psdm.5a
+     - 0.235
    * - li1, li1 of another net
      - li.3
      - 0.17
@@ -518,11 +524,13 @@ converter.
      - m1.2
      - 0.14
 
-Magic draws the npc layer around each poly contact itself. The spacing between poly
-licons allows for that enclosure (licon.15) and the npc spacing. The rules poly.7,
-ct.4 and m1.4 of the table are not read, because they hold by construction. A run
-ends with a contact, so diffusion reaches at least 0.265 um (licon.11 + licon.1 +
-licon.5a) beyond every gate.
+Magic draws the npc layer around each poly contact itself. The spacing between
+poly licons allows for that enclosure (licon.15) and the npc spacing. A poly licon
+must stay licon.9 (0.11 um) from psdm, which encloses p diffusion by psdm.5a
+(0.125 um), so it stays 0.235 um from p diffusion. The rules poly.7, ct.4 and m1.4
+of the table hold by the construction above. A run ends with a contact, so
+diffusion reaches at least 0.265 um (licon.11 + licon.1 + licon.5a) beyond every
+gate.
 
 9. Output and overrides
 =======================
@@ -546,8 +554,7 @@ The command line takes the options below.
      - Overrides one ``param`` before any width or length is evaluated. It may be
        repeated, and NAME must be a parameter of the file.
    * - ``--cell NAME``
-     - Writes a variant under NAME, which replaces the cell's name throughout the
-       written text.
+     - Writes the layout as a variant cell called NAME.
 
 A sizing variant is a named cell whose stick and Hdl21 module take the same
 overrides. ``python -m utd.schematic.export`` takes ``--set`` with the same names.
@@ -665,8 +672,9 @@ file's path only. The errors are listed below.
        override that names no parameter.
    * - Grids
      - A missing grid. A grid cell of more than one character. A character not
-       allowed in its grid, including a device letter in the back grid or an
-       undeclared letter. Rows of unequal length, or grids of unequal size.
+       allowed in its grid, such as a letter that is not a device in the base grid
+       or not a pin in the back grid. Rows of unequal length, or grids of unequal
+       size.
    * - Rails and points
      - An ``=`` outside a full rail row. Anything in the base grid on a rail row.
        The wrong number of rail rows, or a first or last row that is not a rail. A
@@ -696,18 +704,16 @@ The converter has the limits below.
   met1. No taps are drawn, since the cells rely on the kit's
   ``sky130_fd_sc_hd__tapvpwrvgnd_1``.
 * Diffusion runs only along a row and must begin and end with a contact. A run
-  must also hold at least one gate. A run without a gate stops the converter with
-  a Python error instead of a located message.
+  must also hold at least one gate. A run without a gate, or a rule missing from
+  the rule table, stops the converter with a Python error instead of a located
+  message. Nothing is written in either case.
 * Poly leaves a gate only up or down.
-* A diffusion contact is one column of cuts, and every contacted finger is at
-  least 0.29 um wide. Poly contact pads lie along the row.
+* A diffusion contact is one column of cuts, and contacted diffusion is at least
+  0.29 um high. The li1 pad of a poly contact lies along the row.
 * A cell is one or two rows high. Its grid begins and ends with a rail row, and a
   double-height grid has three rail rows with VPWR in the middle.
 * Every column has one x for all rows, and every row one y for all columns.
   Rows and columns that no rule holds apart may lie 5 nm apart.
-* Rows keep their distance from a rail only through the spacings of li1, met1 and
-  mcon. No distance from the cell's top and bottom edges is kept for poly or
-  diffusion, so poly near those edges is found only by sign-off's abutment check.
 * The converter keeps the spacings of its own table and the n-well rules, and
   draws every width and enclosure to the table. It is not a DRC. Sign-off's drc
   check judges the cell.

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import StickError, convert
+from . import RulesError, StickError, convert
 
 
 def main(argv=None):
@@ -28,18 +28,15 @@ def main(argv=None):
             print(f"{args.stick}: override '{item}' is not NAME=NUMBER", file=sys.stderr)
             return 1
     try:
-        stick, layout, text = convert(args.stick, args.rules, overrides)
-    except StickError as error:
+        stick, layout, text = convert(args.stick, args.rules, overrides, cell=args.cell)
+    except (StickError, RulesError) as error:
         print(error, file=sys.stderr)
         return 1
 
     output = Path(args.output)
-    name = args.cell or stick.cell
-    if output.stem != name:
-        print(f"{args.stick}: the output must be called {name}.mag", file=sys.stderr)
+    if output.stem != stick.cell:
+        print(f"{args.stick}: the output must be called {stick.cell}.mag", file=sys.stderr)
         return 1
-    if args.cell:
-        text = text.replace(f"{stick.cell}", name)
     output.parent.mkdir(parents=True, exist_ok=True)
     partial = output.with_suffix(".mag.part")
     partial.write_text(text)

@@ -29,9 +29,36 @@ class Rules:
         return nm(self.values[name])
 
 
+RULE_NAMES = {"difftap.1", "difftap.3", "difftap.8", "difftap.9", "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8",
+              "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.8", "licon.8a", "licon.9", "licon.11", "licon.14",
+              "licon.15", "psdm.5a", "npc.2", "li.1", "li.3", "li.5", "li.6", "ct.1", "ct.2", "ct.4", "m1.1", "m1.2",
+              "m1.4", "m1.5", "m1.6"}
+AREA_RULES = {"li.6", "m1.6"}
+TEMPLATE_NAMES = {"site_width", "row_height", "rail_width", "rail_li", "nwell_bottom", "nwell_top", "nwell_side",
+                  "nsdm", "psdm", "hvtp"}
+
+
+class RulesError(Exception):
+    pass
+
+
 def load_rules(path):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RulesError(f"{path}: {error}") from None
+    for section, names in (("rules", RULE_NAMES), ("template", TEMPLATE_NAMES)):
+        given = set(table.get(section, {}))
+        if given != names:
+            missing, unknown = sorted(names - given), sorted(given - names)
+            raise RulesError(f"{path}: [{section}] lacks {', '.join(missing) or 'nothing'} and has unknown {', '.join(unknown) or 'nothing'}")
+    for name, value in table["rules"].items():
+        if name in AREA_RULES:
+            if not isinstance(value, (int, float)) or value <= 0:
+                raise RulesError(f"{path}: {name} = {value!r} is no area")
+        elif not isinstance(value, (int, float)) or value < 0 or nm(value) != round(value * 1000, 6):
+            raise RulesError(f"{path}: {name} = {value!r} is no length on the 1 nm grid")
     return Rules(table["rules"], table["template"])
 
 
@@ -364,10 +391,11 @@ class Layout:
         back = BACK_LAYERS.get(above, {"li": "hv"} if above in self.stick.pins else {})
         half_li, half_m1 = rules["li.1"] // 2, rules["m1.1"] // 2
         if "li" in back and char not in "co":
-            add("li", -half_li, half_li, -half_li, half_li)
+            reach = max(half_li, rules["ct.1"] // 2 + rules["ct.4"]) if above == "v" else half_li
+            add("li", -reach, reach, -reach, reach)
         if above == "v":
             half_mcon = rules["ct.1"] // 2
-            pad = half_mcon + max(rules["m1.5"], snap_up(math.sqrt(rules.values["m1.6"]) * 500 - half_mcon))
+            pad = half_mcon + max(rules["m1.4"], rules["m1.5"], snap_up(math.sqrt(rules.values["m1.6"]) * 500 - half_mcon))
             add("mcon", -half_mcon, half_mcon, -half_mcon, half_mcon)
             add("met1", -pad, pad, -pad, pad)
         elif "met1" in back:
@@ -401,13 +429,29 @@ class Layout:
                             if space is None or one.y0 - space >= other.y1 or other.y0 >= one.y1 + space:
                                 continue
                             least = max(least, x[before] + one.x1 + space - other.x0)
+                least = max(least, self.run_end_reach(row, column, x))
             x.append(least)
         used = max([x[column] + shape.x1 + margin(rules, shape.layer) for (row, column), shapes in self.shapes.items() for shape in shapes], default=0)
         room = self.stick.sites * nm(rules.template["site_width"])
         if used > room:
-            raise StickError(self.stick.path, 1, 1, f"the cell needs {used / 1000:g} um, more than {self.stick.sites} sites ({room / 1000:g} um)")
+            line, place = self.stick.lines["sites"]
+            raise StickError(self.stick.path, line, place, f"the cell needs {used / 1000:g} um, more than {self.stick.sites} sites ({room / 1000:g} um)")
         shift = snap_down((room - used) / 2)
         return [value + shift for value in x]
+
+    def run_end_reach(self, row, column, x):
+        """Least x that keeps the diffusion at either end of a run poly.7 beyond its gate."""
+        char, devices = self.base[row][column], self.stick.devices
+        if column == 0:
+            return 0
+        before = self.base[row][column - 1]
+        if char == "c" and before in devices and (row, column + 1) not in self.runs:
+            reach = max(shape.x1 for shape in self.shapes[row, column] if shape.layer == "diff")
+            return x[column - 1] + nm(devices[before].length) // 2 + self.rules["poly.7"] - reach
+        if char in devices and before == "c" and (row, column - 2) not in self.runs:
+            reach = -min(shape.x0 for shape in self.shapes[row, column - 1] if shape.layer == "diff")
+            return x[column - 1] - reach + self.rules["poly.7"] + nm(devices[char].length) // 2
+        return 0
 
     def row_shapes(self, row):
         """Shapes of a row with its horizontal wires, x placed, y about the row."""

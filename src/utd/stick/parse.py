@@ -57,6 +57,7 @@ class Stick:
     pins: dict
     base: Plane
     back: Plane
+    lines: dict = dataclasses.field(default_factory=dict)   # header keyword: (line, column)
 
     def ports(self):
         return [pin.name for pin in self.pins.values()] + SUPPLIES
@@ -200,7 +201,8 @@ def parse(lines, path, overrides):
     if len(grids["base"].rows) != len(grids["back"].rows) or len(grids["base"].rows[0]) != len(grids["back"].rows[0]):
         line = planes["back"][0][0]
         raise StickError(path, line, 1, "the base and back grids differ in size")
-    return Stick(path, cell, height, sites, params, devices, pins, grids["base"], grids["back"])
+    lines = {key: (line, column) for key, (_, line, column) in header.items()}
+    return Stick(path, cell, height, sites, params, devices, pins, grids["base"], grids["back"], lines)
 
 
 def whole(entry, path, allowed):

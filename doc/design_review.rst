@@ -1,0 +1,252 @@
+=============
+Design review
+=============
+
+1. Scope
+========
+
+This document holds the findings of the design review of the plan and the cases
+of the second review of the plan. Each row gives the failing case, the fix that
+was adopted or the reason for none, and the check or test that covers it.
+
+The library is built so far up to layout. The template, the stick converter and
+the cells utd_dbuf_cv_1 and utd_dbuf_tw_1 exist, with the CDL view exported from
+Hdl21 and the LEF written by Magic with FIXED_BBOX. Sign-off's lock, drc,
+abutment, lvs, pex, lef, original and rebuilt checks are run on both cells.
+utd_dbuf_tw_1 has its twin drawn at 0.42 / 0.15 um and cross-coupled, with its
+gate on X, its drain on A and its source on the foot node F. Its output pull-up is
+3.0 um wide in four fingers of 0.75 um, its keeper is 0.42 / 1.0 um and its input
+and foot are k = 1.25 times the base width of 0.42 um.
+
+Where the part that covers a finding is not built yet, the table names the step
+that will build it. Every figure quoted is pre-layout.
+
+2. Findings of the design review
+================================
+
+The design review of the plan reported the thirteen findings below. The plan was
+changed to match each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 0.36 um twin cannot be simulated, because the combined models have no
+       nfet_01v8 bin below 0.42 um, and Magic extracts it as
+       special_nfet_01v8.
+     - Serious
+     - Twins are drawn at 0.42 / 0.15 um, the smallest size the models cover.
+       The README will state the deviation from the 0.36 um rule minimum.
+     - Sign-off's lvs on utd_dbuf_tw_1, tests/test_schematic.py and
+       tests/test_stick.py (twin size). Sign-off's logic and arcs checks on
+       every twin cell are not built (characterisation).
+   * - 2
+     - A stack widened for delay alone puts every twin's DC threshold below its
+       partner's (40 to 130 mV low at tt for k = 1.25 to 1.5 with the keeper
+       then planned).
+     - Serious
+     - The threshold row is binding and the delay target is not. k and the
+       keeper are chosen together with 20 mV to spare at tt and ss, starting
+       from a 0.42 / 1.0 um keeper and k = 1.25 (+37 mV on the dbuf pair at
+       ss). A delay miss is listed.
+     - Sizes checked by tests/test_schematic.py and tests/test_stick.py. The
+       locked DC threshold rows at tt and ss have no bench yet (noise and
+       margin benches). The sizing study is not built.
+   * - 3
+     - A setup constraint on a rising input can never fail, since a late rise
+       still evaluates correctly.
+     - Serious
+     - Only the fall constraint is characterised (a high input must be low
+       before CLK rises). A late rise is timed by its input-to-Z arc.
+     - Sign-off's liberty and arcs checks, not built (characterisation).
+   * - 4
+     - Without FIXED_BBOX, Magic sizes the LEF by the n-well and rails (0.84 by
+       3.2 um with a shifted origin for a 0.46 by 2.72 um cell).
+     - Serious
+     - The converter writes FIXED_BBOX for the cell outline.
+     - Sign-off's lef check (size) and tests/test_stick.py. Placement in the
+       block is not built (routed block).
+   * - 5
+     - A sizing point overridden in the stick alone fails the 1 % size match
+       against the schematic and overwrites the library's extracted netlist.
+     - Serious
+     - Every sweep point is a named variant cell whose stick and Hdl21 module
+       take the same override, with its own configuration
+       (signoff/sizing.toml) and build folder.
+     - The shared overrides, by tests/test_schematic.py and
+       tests/test_stick.py. ``make sizing`` is not built (sizing study).
+   * - 6
+     - A ``.dc`` threshold sweep of twin and partner in one deck loses the
+       keeper state under gmin stepping (the partner reads 1.095 V instead of
+       1.261 V).
+     - Serious
+     - One cell per deck. Any rise of X during the sweep is an error. A slow
+       input ramp after a real precharge serves as the second method.
+     - A unit test with a planted rise of X and the second-method comparison on
+       the and2 pair at tt, not built (noise and margin benches).
+   * - 7
+     - The noise immunity bisection fails at both ends of its bracket, and a
+       bench that never precharged X would report an ANTE near zero without
+       error.
+     - Serious
+     - Both ends are simulated first. A failure at Vn = 0 is an error, and no
+       failure at 2 VDD is a censored point. ANTE is taken over the durations
+       where both cells of the pair fail, and the others are listed.
+     - Unit tests of the bisection and of ANTE against a hand calculation, not
+       built (noise and margin benches).
+   * - 8
+     - Comparing twin and partner sample by sample under mismatch pairs
+       independent draws (differences from -144 to +232 mV), so the result
+       depends on the draw.
+     - Serious
+     - The mismatch rows judge the mean difference over 30 samples. The noise
+       study reports each cell's mean less three sigma beside its partner's.
+     - The locked mismatch rows of signoff/utd_corners.limits.toml, held by
+       sign-off's lock check. Their bench is not built (noise and margin
+       benches, run by ``make corners``).
+   * - 9
+     - The CI budget breaks on a 2-core machine, because every ngspice process
+       spends about 5.4 s of CPU loading the models and the planned runs exceed
+       105 CPU minutes.
+     - Serious
+     - One ngspice process per cell and corner, benches run once by sign-off,
+       one-dimensional setup tables, noise curves at tt only in CI and a budget
+       of 100 CPU minutes.
+     - The per-stage CPU and wall times in the README, measured when
+       characterisation and the benches land. Not built.
+   * - 10
+     - Capture flip-flops on an inverted clock can capture the precharged 0,
+       when the inverter and tree delay exceed the precharge delay of Z.
+     - Serious
+     - Kit negative-edge flip-flops (sky130_fd_sc_hd__dfrtn_1) on CLK itself,
+       with setup and hold of the routed block checked by OpenSTA.
+     - The block's STA report in doc/block.rst, not built (routed block).
+   * - 11
+     - With the twin's drain on VPWR, as the plan first had it, twin and foot
+       draw 100 to 150 uA whenever CLK is high and the bottom input is low.
+     - Serious
+     - Each input device has a twin from its input to its source node, gated by
+       X, as in 'A Noise-Tolerant Dynamic Circuit Design Technique',
+       Section II. The VPWR current falls to 5 pA.
+     - Sign-off's lvs on utd_dbuf_tw_1 against the Hdl21 schematic,
+       tests/test_schematic.py and tests/test_stick.py (twin on A, X and F). The
+       twin-gate fault is not built (it comes with utd_and2_tw_1).
+   * - 12
+     - A twin input draws current through its twin and the foot, so a weak
+       driver stalls (a 1.0 um pull-up at k = 1.5 had not crossed VDD/2 after
+       3 ns into an identical cell).
+     - Serious
+     - The output pull-up is sized for the twin inputs a cell drives, starting
+       at 3.0 um. A chain bench holds each cell's stated fanout at tt and ss,
+       and the datasheet states that NLDM capacitance does not model the path.
+     - The 3.0 um pull-up, by sign-off's lvs, tests/test_schematic.py and
+       tests/test_stick.py. The chain bench and the delay rows are not built
+       (noise and margin benches). Cases 2, 3 and 6 of section 3 extend this
+       finding.
+   * - 13
+     - A single-height cell holds about 0.83 um of n diffusion per finger, so
+       k = 2, a wide twin or a 3.0 um pull-up must be folded.
+     - Minor
+     - The converter folds a device drawn at N gates into N fingers of width
+       W / N.
+     - tests/test_stick.py, and sign-off's lvs, which merges the four pull-up
+       fingers of both cells.
+
+3. Cases of the second review
+=============================
+
+The second review of the plan raised six cases by reading the plan. Four were run
+as pre-layout ngspice simulations of this project's decks, on schematic netlists of
+the cells at tt (1.8 V, 25 C) and ss (1.6 V, 100 C). The decks are not committed
+yet. In these netlists the bodies are tied to the rails, every Z carries 2 fF, the
+twin cells' inputs and foot are 0.525 um (k = 1.25), the partners' are 0.42 um,
+the keeper is 0.42 / 1.0 um and the output pull-up 3.0 um. A case holds when the
+failure it describes is real for the plan. Every open case is on the pending list
+(signoff/pending) until the part that covers it is built.
+
+The six cases and their dispositions are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 38 8 30
+
+   * - Case
+     - Failing case
+     - Run and result
+     - Verdict
+     - Disposition
+   * - 1
+     - In precharge, the twins of or2, ao21 and maj3 pull X down through a low
+       input while another input stays high.
+     - State at the end of a 5 ns precharge. or2_tw with A = 1 and B = 0 draws
+       48.8 uA from VPWR at tt (25.6 uA at ss), with X at 1.179 V (1.129 V).
+       With B driven by an inverter it draws 45.8 uA with X at 1.247 V at tt.
+       ao21_tw with A1 = A2 = 1 and B1 = 0 draws 47.8 uA with X at 1.203 V at
+       tt. The partners draw 4 to 8 nA with X at VDD, and Z stayed below 1 mV
+       in every run. and2_tw with B held high passes about 81 uA from B's driver
+       into A's. maj3 was not run.
+     - Holds
+     - The plan requires the inputs of every twin cell other than dbuf to return
+       low in precharge. The rule will be stated in the datasheets and checked
+       in the Verilog model and the block netlist when those are built. Pending.
+   * - 2
+     - The chain bench has only loads that evaluate, whose twins turn off and
+       relieve the driver.
+     - A twin dbuf drives B of N and2_tw loads. Load 1 has A = 1, and the
+       others have A = 0 (idle) or A = 1. At tt, N = 3 stalls with idle loads
+       (driver Z at 0.93 V) but evaluates in 1478 ps with all loads active. At
+       ss, N = 4 stalls with idle loads and evaluates in 3986 ps with all
+       active. At tt, N = 4 stalls in both cases. With idle loads the driver
+       draws 133, 331 and 369 uA from VPWR at tt for N = 2, 3 and 4.
+     - Holds
+     - The chain bench, when built, adds cases in which all loads but one are
+       held from evaluating by their other inputs, and the stated fanout is set
+       from the worst case. Pending.
+   * - 3
+     - No locked row holds the chain requirement, so sign-off can pass a cell
+       that stalls at its stated fanout.
+     - Not simulated. The locked limits hold rows for DC threshold, delay,
+       keeper hold, charge sharing and ANTE, and none for the chain.
+     - Holds
+     - The project cannot change the locked limits. The chain figure becomes a
+       row of the project's own sign-off configuration, at tt and ss, when the
+       chain bench is built, and is a pending row until then.
+   * - 4
+     - An input that falls during evaluate leaves Z high, while the Verilog
+       model returns Z to 0 and no constraint is broken.
+     - A of dbuf_tw falls 0.3 ns after CLK rises. Z rises 107 ps (tt) and
+       162 ps (ss) after CLK, stays at VDD for the rest of evaluate and falls
+       198 ps (tt) and 312 ps (ss) after CLK falls. X floats near -0.1 V.
+       dbuf_cv behaves the same.
+     - Holds
+     - No input may fall between CLK rise and CLK fall. This is characterised
+       as a hold constraint to CLK fall, and the Verilog model drives Z unknown
+       on such a fall, when Liberty and Verilog are built. Pending.
+   * - 5
+     - The energy comparison leaves out the energy that an idle twin input draws
+       from its driver.
+     - and2_tw with A = 0 and B = 1, static inputs, 5 ns precharge and 5 ns
+       evaluate. B's source supplies 1226 fJ over evaluate at tt (558 fJ at
+       ss), about 136 uA on average, while VPWR supplies none. and2_cv in the
+       same state takes 0.03 fJ from B. When both cells evaluate, VPWR supplies
+       41.1 fJ per cycle to the twin and 38.4 fJ to the partner at tt.
+     - Holds
+     - About 1.2 pJ per evaluate at tt for an idle and2_tw input. An energy
+       bench integrates power from VPWR and every input driver over a full
+       cycle, for every input state, twin beside partner, when the benches are
+       built. Pending.
+   * - 6
+     - The block's tools treat twin inputs as capacitors, so they can overload
+       them or insert a weak buffer in front of them.
+     - Not simulated as a block. The case 2 runs show a twin dbuf with a 3.0 um
+       pull-up stalling on four and2_tw inputs at tt.
+     - Holds, by reasoning for the plan
+     - max_fanout and fanout_load in Liberty, dbuf duplication in the slice
+       generator and a check of the final netlist, when the block is built.
+       Pending.
