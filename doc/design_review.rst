@@ -42,7 +42,7 @@ changed to match each fix.
        special_nfet_01v8.
      - Serious
      - Twins are drawn at 0.42 / 0.15 um, the smallest size the models cover.
-       The README will state the deviation from the 0.36 um rule minimum.
+       The README states the deviation from the 0.36 um rule minimum.
      - Sign-off's lvs on utd_dbuf_tw_1, tests/test_schematic.py and
        tests/test_stick.py (twin size). Sign-off's logic and arcs checks on
        every twin cell are not built (characterisation).
@@ -192,9 +192,11 @@ The six cases and their dispositions are listed below.
        in every run. and2_tw with B held high passes about 81 uA from B's driver
        into A's. maj3 was not run.
      - Holds
-     - The plan requires the inputs of every twin cell other than dbuf to return
-       low in precharge. The rule will be stated in the datasheets and checked
-       in the Verilog model and the block netlist when those are built. Pending.
+     - The inputs of every twin cell with more than one input must return low
+       in precharge, since the and2_tw run shows a path between input drivers
+       too. The rule is recorded as ``precharge_inputs = "low"`` in
+       cells/catalogue.toml. It will be stated in the datasheets and checked in
+       the Verilog model and the block netlist when those are built. Pending.
    * - 2
      - The chain bench has only loads that evaluate, whose twins turn off and
        relieve the driver.

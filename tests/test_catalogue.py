@@ -45,3 +45,9 @@ def test_drawn_cells_agree_with_the_catalogue():
         source = (ROOT / "cells" / name / f"{name}.py").read_text()
         for port in ["CLK", *entry["inputs"], "Z"]:
             assert re.search(rf"^\s+{port}\s+= h\.(Input|Output)\(\)", source, re.M)
+
+
+def test_twin_cells_with_several_inputs_need_them_low_in_precharge():
+    for name, entry in CATALOGUE.items():
+        wanted = "low" if "_tw_" in name and len(entry["inputs"]) > 1 else "any"
+        assert entry["precharge_inputs"] == wanted, name
