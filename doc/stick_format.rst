@@ -527,10 +527,10 @@ converter.
 Magic draws the npc layer around each poly contact itself. The spacing between
 poly licons allows for that enclosure (licon.15) and the npc spacing. A poly licon
 must stay licon.9 (0.11 um) from psdm, which encloses p diffusion by psdm.5a
-(0.125 um), so it stays 0.235 um from p diffusion. The rules poly.7, ct.4 and m1.4
-of the table hold by the construction above. A run ends with a contact, so
-diffusion reaches at least 0.265 um (licon.11 + licon.1 + licon.5a) beyond every
-gate.
+(0.125 um), so it stays 0.235 um from p diffusion. Columns at either end
+of a run are also held apart so that diffusion reaches poly.7 (0.25 um) beyond the
+outer gates. The li1 under an mcon encloses it by ct.4, and the met1 pad by the
+larger of m1.4 and m1.5, grown to the area m1.6.
 
 9. Output and overrides
 =======================
@@ -646,9 +646,11 @@ A file that cannot be converted stops the converter with the message
 ``FILE:LINE:COLUMN: text`` on standard error and exit status 1, and nothing is
 written. LINE and COLUMN point at the offending keyword or grid character. A
 missing header line or grid is reported at the file's last line. A row that cannot
-be placed is reported at its first character in the base grid. An unknown
-override, a pin placed nowhere and a cell wider than its sites are reported at
-line 1, column 1. Errors of the command line itself (an override that is not
+be placed is reported at its first character in the base grid. A cell wider
+than its sites is reported at the ``sites`` line. An unknown override and a pin
+placed nowhere are reported at line 1, column 1. A rule table that lacks a rule,
+holds an unknown one or gives a value off the 1 nm grid stops the converter with
+the table's path and the rule's name. Errors of the command line itself (an override that is not
 ``NAME=NUMBER``, or an output file named after another cell) give the stick
 file's path only. The errors are listed below.
 
@@ -704,9 +706,7 @@ The converter has the limits below.
   met1. No taps are drawn, since the cells rely on the kit's
   ``sky130_fd_sc_hd__tapvpwrvgnd_1``.
 * Diffusion runs only along a row and must begin and end with a contact. A run
-  must also hold at least one gate. A run without a gate, or a rule missing from
-  the rule table, stops the converter with a Python error instead of a located
-  message. Nothing is written in either case.
+  must also hold at least one gate.
 * Poly leaves a gate only up or down.
 * A diffusion contact is one column of cuts, and contacted diffusion is at least
   0.29 um high. The li1 pad of a poly contact lies along the row.

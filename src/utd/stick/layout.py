@@ -232,6 +232,8 @@ class Layout:
                     self.fail("base", row, start, "diffusion contact with no diffusion or device beside it")
                 if len(kinds) > 1:
                     self.fail("base", row, start, "a diffusion run mixes n and p")
+                if not any(char in self.stick.devices for char in chars):
+                    self.fail("base", row, start, "a diffusion run holds no gate")
                 if chars[0] != "c" or chars[-1] != "c":
                     self.fail("base", row, start if chars[0] != "c" else column - 1, "a diffusion run must begin and end with a contact")
                 for index in range(len(chars) - 1):
