@@ -520,3 +520,17 @@ def test_conversion_is_deterministic(tmp_path):
         assert result.returncode == 0, result.stderr
         outputs.append(output.read_bytes())
     assert outputs[0] == outputs[1]
+
+
+# ----------------------------------------------------------------------------
+# Greatest neighbour
+# ----------------------------------------------------------------------------
+
+def test_contact_takes_the_wider_neighbour_on_either_side():
+    _, layout, _ = convert(STACK, RULES, {"narrow": 0.3, "wide": 1.2})
+    row = next(index for index, chars in enumerate(layout.base) if "N" in chars)
+    heights = {column: [shape.height for shape in layout.shapes[row, column] if shape.layer == "diff"][0] for column in (2, 4)}
+    assert layout.base[row][1:6] == ["W", "c", "N", "c", "W"]
+    assert heights == {2: 600, 4: 600}
+    narrow = [shape.height for shape in layout.shapes[row, 3] if shape.layer == "diff"]
+    assert narrow == [300]

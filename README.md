@@ -28,6 +28,9 @@ The cells built so far are listed below with the sizes their two sources share.
 | utd_dbuf_tw_1 | 11 | 0.42 / 0.15 | 0.42 / 1.0 | 3.0 / 0.15, 4 fingers | 0.42 / 0.15 | 0.525 / 0.15 (k = 1.25) | 0.42 / 0.15 |
 
 Sizes are W / L in um. The sizing study of the plan will set k, the keeper and the pull-up.
+Both cells are 5.06 by 2.72 um, 13.76 um² (the area figure of `signoff run signoff/utd.toml`),
+against 3.75 um² for the kit reference sky130_fd_sc_hd__buf_1. The domino buffer holds seven or
+eight devices and a four-finger pull-up where buf_1 holds four.
 
 ## 2. Commands
 
