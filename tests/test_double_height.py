@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/double/dbl_test.stick"
-MAGICRC = "/opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc"
+MAGICRC = str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc")
 TAP_RULES = {"nwell.4", "LU.2", "LU.3"}
 
 
