@@ -252,3 +252,80 @@ The six cases and their dispositions are listed below.
      - max_fanout and fanout_load in Liberty, dbuf duplication in the slice
        generator and a check of the final netlist, when the block is built.
        Pending.
+
+5. Review of the project's changes
+==================================
+
+The project changed three points of the plan as it built the first pair. The
+inputs of every twin cell with more than one input must return low in
+precharge, the 3.0 um pull-up is drawn as four fingers of 0.75 um, and the
+drawn dbuf stick takes k = 1.25. A reviewer with no part in the work hunted
+for faults in these changes with pre-layout ngspice runs on the committed CDL
+netlists, on Magic extractions of the two dbuf cells and on and2, or2 and ao21
+netlists that the reviewer wrote from the plan, since those cells are not drawn
+yet. The decks were kept outside the repository and are not committed. Its
+findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or disposition
+     - Covered by
+   * - R1
+     - At k = 1.25 the DC threshold margin of or2_tw over or2_cv is -4 mV at
+       ss and -9 mV at fs with A noisy and B low (+32 mV at tt), against the
+       locked limit of +5 mV. ao21 gives the same figures with B1 noisy and A2
+       low. While X is high, the twin of the low input holds F at 0 V, so the
+       noisy input's twin cannot lift F, and the wider stack is stronger than
+       the partner's. At k = 1.0 the or2 margin is +53 mV at ss and +49 mV at
+       fs. The and2 pair (+55 mV at ss) and the dbuf pair (+40 mV at ss) do
+       not show it.
+     - Serious
+     - k is chosen per function, not once for the library. The sizing study
+       runs the or2 and ao21 pairs beside and2, and the or2, ao21 and maj3
+       twins start from k = 1.0.
+     - The locked rows dcth_or2_1 and dcth_ao21_1 at tt and ss, and at ff, sf
+       and fs in ``make corners``. Not built (noise and margin benches, sizing
+       study). Pending.
+   * - R2
+     - When CLK falls while a dbuf's Z is still high, the or2 stages that it
+       drives precharge against it. The shortest CLK low phase that leaves Z
+       of or2_tw below 10 % of VDD in the next evaluate is 250 ps at tt
+       (375 ps at ss) when driven by a dbuf, against 200 ps (325 ps) with an
+       ideal input that falls with CLK. No ripple down a chain of four stages
+       was seen.
+     - Minor
+     - The low min_pulse_width is characterised with each input falling one
+       driver precharge delay after CLK, not with an ideal input.
+     - Sign-off's arcs check of min_pulse_width. Not built
+       (characterisation). Pending.
+   * - R3
+     - The README gave the room for li1 below the VPWR rail as the reason for
+       0.75 um fingers, yet the kit's inv_1 draws a 1.0 um p finger in the
+       same row. The limit is the converter's li1 enclosure of diffusion
+       licons at their ends, where the kit's cells enclose them at the sides.
+       Against three 1.0 um fingers the four fingers lose 0.2 % of drive
+       current at tt and 2.2 % at ss, and add 0.5 ps of delay at ss.
+     - Minor
+     - The README states the converter's reason. The layout is kept.
+     - README, section 4.
+   * - R4
+     - signoff/pending understated what the drawn dbuf stick converts: k up to
+       1.3125 (k = 1.375 is 0.015 um short of the row) and keeper lengths up
+       to 1.25 um (1.5 um needs 5.265 um against 11 sites).
+     - Minor
+     - The pending row of the sizing study gives these limits.
+     - signoff/pending.
+
+The reviewer also found that the rule of the first change holds where it was
+tried. A dbuf with A held high through precharge keeps X at VDD with 5 nA or
+less from VPWR, and its evaluate delay does not change. Every twin input of the
+planned block is a domino output, which falls early in precharge. The dbuf
+margin at k = 1.25 is +40 mV at ss pre-layout (+44 mV extracted, slow ramp), and
+the delay ratio at tt is 1.086 pre-layout and extracted. The keeper holds X at
+VDD at ff, 1.95 V and 125 C. Mismatch, maj3, and3, and4, dbuf_2 and the block
+were not run.

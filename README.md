@@ -29,8 +29,8 @@ The cells built so far are listed below with the sizes their two sources share.
 
 Sizes are W / L in um. The sizing study of the plan will set k, the keeper and the pull-up.
 Both cells are 5.06 by 2.72 um, 13.76 um² (the area figure of `signoff run signoff/utd.toml`),
-against 3.75 um² for the kit reference sky130_fd_sc_hd__buf_1. The domino buffer holds seven or
-eight devices and a four-finger pull-up where buf_1 holds four.
+against 3.75 um² for the kit reference sky130_fd_sc_hd__buf_1. The domino buffers hold six and
+seven devices, nine and ten as drawn with the pull-up's fingers, where buf_1 holds four.
 
 ## 2. Commands
 
@@ -60,7 +60,7 @@ The library deviates from the plan and from the kit's rules as listed below.
 |---|---|---|
 | CDL view | The SPICE netlist that Hdl21 7.0 exports, with the kit's subcircuit names and `m` as the only multiplier, serves as the CDL view | Hdl21 7.0 has no CDL netlister |
 | Twin size | Twins are 0.42 / 0.15 um, not the 0.36 um that the kit's rules allow in a standard cell | The combined models have no nfet_01v8 bin below 0.42 um, and Magic extracts a narrower device as special_nfet_01v8 |
-| Pull-up fingers | The 3.0 um pull-up is drawn as four 0.75 um fingers | A 1.0 um p finger leaves no room for li1 between the contacts and the VPWR rail |
+| Pull-up fingers | The 3.0 um pull-up is drawn as four 0.75 um fingers | The converter encloses diffusion licons with li1 at their ends, where the kit's cells enclose them at the sides, so a 1.0 um p finger leaves no room below the VPWR rail. The review of the project's changes measured 2.2 % less drive current at ss and 0.5 ps more delay, pre-layout (doc/design_review.rst, R3) |
 | scipy | 1.17.1 instead of the newest | scipy 1.18 needs Python 3.12, and the package is built for Python 3.11 |
 
 ## 5. Tools
