@@ -316,7 +316,9 @@ findings are listed below.
    * - R4
      - signoff/pending understated what the drawn dbuf stick converts: k up to
        1.3125 (k = 1.375 is 0.015 um short of the row) and keeper lengths up
-       to 1.25 um (1.5 um needs 5.265 um against 11 sites).
+       to 1.25 um (1.5 um needs 5.265 um against 11 sites). A later run of the
+       converter found that keeper lengths of 0.15 and 0.5 um fail too (the
+       row is 0.125 um short), and twin widths above 0.55 um.
      - Minor
      - The pending row of the sizing study gives these limits.
      - signoff/pending.
