@@ -163,8 +163,9 @@ changed to match each fix.
 
 The second review of the plan raised six cases by reading the plan. Four were run
 as pre-layout ngspice simulations of this project's decks, on schematic netlists of
-the cells at tt (1.8 V, 25 C) and ss (1.6 V, 100 C). The decks are not committed
-yet. In these netlists the bodies are tied to the rails, every Z carries 2 fF, the
+the cells at tt (1.8 V, 25 C) and ss (1.6 V, 100 C). The decks and their
+netlists are in benches/review/plan, and ``sh benches/review/plan/run.sh`` runs
+them again. In these netlists the bodies are tied to the rails, every Z carries 2 fF, the
 twin cells' inputs and foot are 0.525 um (k = 1.25), the partners' are 0.42 um,
 the keeper is 0.42 / 1.0 um and the output pull-up 3.0 um. A case holds when the
 failure it describes is real for the plan. Every open case is on the pending list
@@ -263,7 +264,7 @@ drawn dbuf stick takes k = 1.25. A reviewer with no part in the work hunted
 for faults in these changes with pre-layout ngspice runs on the committed CDL
 netlists, on Magic extractions of the two dbuf cells and on and2, or2 and ao21
 netlists that the reviewer wrote from the plan, since those cells are not drawn
-yet. The decks were kept outside the repository and are not committed. Its
+yet. The scripts are in benches/review/changes. Its
 findings are listed below.
 
 .. list-table::
