@@ -82,22 +82,22 @@ The Python packages are pinned in `requirements/utd.txt` (numpy, scipy, pytest) 
 
 ## 6. CI budget
 
-The CI stages below were timed one by one on a fresh clone of commit COMMIT, on a machine with
+The CI stages below were timed one by one on a fresh clone of commit b409e5a, on a machine with
 8 cores, each make target run under `/usr/bin/time` with an empty HOME. CPU is the user and
 system time of the stage and its children.
 
 | Stage | Make target | CPU (s) | Wall (s) | Plan estimate (CPU min) |
 |---|---|---|---|---|
-| Environments | `make venvs` | 36.4 | 37.9 | 2 |
-| Unit tests | `make unit` | 23.4 | 7.2 | 2 |
-| cdl, mag, gds, lef | `make cdl mag gds lef` | 7.2 | 4.0 | 2 |
-| extract | `make extract` | 2.8 | 1.4 | 2 |
-| Sign-off, no benches yet | `make signoff` | 18.4 | 9.0 | 50 |
-| Total | | 88.2 | 59.5 | 58 |
+| Environments | `make venvs` | 33.4 | 34.4 | 2 |
+| Unit tests | `make unit` | 72.3 | 34.5 | 2 |
+| cdl, mag, gds, lef | `make cdl mag gds lef` | 8.2 | 4.9 | 2 |
+| extract | `make extract` | 3.5 | 1.9 | 2 |
+| Sign-off, no benches yet | `make signoff` | 21.2 | 10.8 | 50 |
+| Total | | 138.6 | 86.5 | 58 |
 
 Liberty, the benches and the block, which the plan budgets at 76 of its 100 CPU minutes, are
-not built yet. On a 2-core machine the stages above would take about 1.5 minutes of wall time
-even if no stage ran in parallel.
+not built yet. On a 2-core machine the stages above would take about 2.3 minutes of wall time
+or less.
 
 ## 7. Repository
 
