@@ -1,19 +1,10 @@
 # ------------------------------------------------------------------
 # make_case2.py  writes the chain decks for case 2
 # ------------------------------------------------------------------
-CORNERS = {"tt": (1.8, 25), "ss": (1.6, 100)}
+from deckhead import CORNERS, head
 
 for corner, (vdd, temp) in CORNERS.items():
-    lines = [
-        "* ------------------------------------------------------------------",
-        f"* case2_{corner}.sp  twin dbuf driving B of N and2_tw loads",
-        "* ------------------------------------------------------------------",
-        f".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
-        ".include cells.sp",
-        f".param vdd={vdd}",
-        f".temp {temp}",
-        ".option method=gear",
-        "",
+    lines = head(f"case2_{corner}.sp", "twin dbuf driving B of N and2_tw loads", corner, "make_case2.py") + [
         "* clock: precharge 0-2 ns, evaluate 2-7 ns, precharge 7-10 ns",
         "Vclk CLK 0 pwl(0 0 1.95n 0 2.05n {vdd} 6.95n {vdd} 7.05n 0 10n 0)",
         "Vhi  HI  0 {vdd}",

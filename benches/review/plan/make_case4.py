@@ -1,19 +1,10 @@
 # ------------------------------------------------------------------
 # make_case4.py  writes the falling-input decks for case 4
 # ------------------------------------------------------------------
-CORNERS = {"tt": (1.8, 25), "ss": (1.6, 100)}
+from deckhead import CORNERS, head
 
 for corner, (vdd, temp) in CORNERS.items():
-    lines = [
-        "* ------------------------------------------------------------------",
-        f"* case4_{corner}.sp  dbuf with A falling 0.3 ns into evaluate",
-        "* ------------------------------------------------------------------",
-        f".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
-        ".include cells.sp",
-        f".param vdd={vdd}",
-        f".temp {temp}",
-        ".option method=gear",
-        "",
+    lines = head(f"case4_{corner}.sp", "dbuf with A falling 0.3 ns into evaluate", corner, "make_case4.py") + [
         "* CLK 50 % rise at 2.0 ns, fall at 7.0 ns; A 50 % fall at 2.3 ns",
         "Vclk CLK 0 pwl(0 0 1.95n 0 2.05n {vdd} 6.95n {vdd} 7.05n 0 10n 0)",
         "Va   A   0 pwl(0 {vdd} 2.25n {vdd} 2.35n 0 10n 0)",

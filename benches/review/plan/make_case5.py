@@ -1,21 +1,12 @@
 # ------------------------------------------------------------------
 # make_case5.py  writes the input and supply energy decks
 # ------------------------------------------------------------------
-CORNERS = {"tt": (1.8, 25), "ss": (1.6, 100)}
+from deckhead import CORNERS, head
 CASES = [("twe", "and2_tw", 1), ("twn", "and2_tw", 0),
          ("cve", "and2_cv", 1), ("cvn", "and2_cv", 0)]
 
 for corner, (vdd, temp) in CORNERS.items():
-    lines = [
-        "* ------------------------------------------------------------------",
-        f"* case5_{corner}.sp  and2 energy from VPWR and the input sources",
-        "* ------------------------------------------------------------------",
-        f".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
-        ".include cells.sp",
-        f".param vdd={vdd}",
-        f".temp {temp}",
-        ".option method=gear",
-        "",
+    lines = head(f"case5_{corner}.sp", "and2 energy from VPWR and the input sources", corner, "make_case5.py") + [
         "* two cycles of 5 ns precharge and 5 ns evaluate; the second is measured",
         "Vclk CLK 0 pwl(0 0 4.95n 0 5.05n {vdd} 9.95n {vdd} 10.05n 0",
         "+ 14.95n 0 15.05n {vdd} 19.95n {vdd} 20.05n 0 21n 0)",

@@ -10,5 +10,5 @@ python3 make_case5.py
 for deck in case1_tt case1_ss case2_tt case2_ss case4_tt case4_ss case5_tt case5_ss \
             case2_probe_all4_tt case2_probe_mix3_tt; do
     ngspice -b "$deck.sp" > "$deck.log" 2>&1
-    echo "$deck: $(grep -c "Error: meas" "$deck.log" || true) failed measures"
+    echo "$deck: $(awk '/Error: meas/ { n++ } END { print n + 0 }' "$deck.log") failed measures"
 done
