@@ -534,3 +534,12 @@ def test_contact_takes_the_wider_neighbour_on_either_side():
     assert heights == {2: 600, 4: 600}
     narrow = [shape.height for shape in layout.shapes[row, 3] if shape.layer == "diff"]
     assert narrow == [300]
+
+
+def test_final_check_locates_a_diffusion_wire_outside_the_well():
+    _, layout, _ = convert(TWIN, RULES)
+    wire = next(shape for shape in layout.final if shape.layer == "diff" and shape.kind == "p" and shape.x1 > shape.x0 and shape.gate is None
+                and not any(other is shape for row in layout.shapes.values() for other in row))
+    layout.final.append(wire.moved(0, -600))
+    with pytest.raises(StickError, match="p diffusion outside the n-well's enclosure"):
+        layout.check()

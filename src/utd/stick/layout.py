@@ -171,7 +171,7 @@ class Layout:
         self.rails = self.find_rails()
         self.check_characters()
         self.runs = self.find_runs()
-        self.fingers, self.heights = self.device_heights()
+        self.heights = self.device_heights()
         self.pieces = self.connect()
         self.shapes = {(row, column): self.point_shapes(row, column) for row in range(self.nrows) for column in range(self.ncols)}
 
@@ -251,7 +251,7 @@ class Layout:
             for column, char in enumerate(self.base[row]):
                 if char in self.stick.devices:
                     counts[char].append((row, column))
-        fingers, heights = {}, {}
+        heights = {}
         for letter, device in self.stick.devices.items():
             if not counts[letter]:
                 raise StickError(self.stick.path, device.line, 1, f"device '{letter}' is drawn nowhere")
@@ -263,10 +263,9 @@ class Layout:
                 self.fail("base", row, column, f"length {device.length:g} um of '{letter}' is below poly.1a ({self.rules.values['poly.1a']:g} um)")
             if nm(device.length) % (2 * GRID):
                 self.fail("base", row, column, f"length {device.length:g} um of '{letter}' is no multiple of 10 nm")
-            fingers[letter] = len(counts[letter])
             for place in counts[letter]:
                 heights[place] = width
-        return fingers, heights
+        return heights
 
     def connect(self):
         pieces = Pieces()
@@ -567,7 +566,8 @@ class Layout:
             if layer == "diff":
                 thick = min(shape.height for shape in ends)
                 low = -snap_down(thick / 2)
-                found.append(Shape("diff", x0, x1, y + low, y + low + thick, net=self.net(layer, row, column), kind=ends[0].kind, height=thick))
+                found.append(Shape("diff", x0, x1, y + low, y + low + thick, net=self.net(layer, row, column), kind=ends[0].kind,
+                                   height=thick, where=(row, column)))
                 continue
             thick = min(shape.y1 - shape.y0 for shape in ends)
             half = snap_down(thick / 2)
