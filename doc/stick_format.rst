@@ -200,13 +200,19 @@ drain of one run reaches another run through li1 or met1.
 
 A back row made only of ``=`` is a rail row. The first and last rows of the grid
 are rails, and a cell of height h has h + 1 rail rows, so the grid of a
-double-height cell has three. The base grid is empty on a rail row. The rails
-alternate from the bottom of the cell, VGND first, so a double-height cell has
+double-height cell has three. The base grid is empty on the outer rail rows. The
+rails alternate from the bottom of the cell, VGND first, so a double-height cell has
 VGND at the bottom and top and VPWR in the middle. A rail point carries li1 and
 met1 joined in all four directions, so any li1 or met1 point directly above or
 below a rail that connects up or down joins that rail. For li1 these are ``l``,
 ``|``, ``+``, ``v`` and pin letters, and for met1 ``m``, ``x`` and ``v``. A
 supply net is whatever li1 or met1 is joined to a rail in this way.
+
+Neither li1 nor met1 can cross a rail, so the two halves of a double-height cell
+are joined by poly. A ``g`` on the middle rail row carries poly across the VPWR
+rail, over the shared n-well, and joins poly only up and down. A net that both
+halves need on diffusion or li1 reaches the other half through a poly contact on
+each side.
 
 5. Devices and folding
 ======================
@@ -218,22 +224,24 @@ so the schematic keeps one device of the full width. Each finger must be at leas
 difftap.1 (0.15 um) wide.
 
 The diffusion at an ``n``, ``p`` or ``c`` point is as high as the wider of the
-fingers beside it, or as the widest finger of its run where no finger is beside it.
-At a ``c`` it must be at least 0.29 um high, because the licon of 0.17 um needs
+fingers beside it. Where no finger is beside it, it is as high as the nearest finger
+along its run, and the wider of two equally near. At a ``c`` it must be at least 0.29 um high, because the licon of 0.17 um needs
 licon.5c (0.06 um) of diffusion above and below it.
 
 6. Example
 ==========
 
 The file below is ``cells/utd_dbuf_tw_1/utd_dbuf_tw_1.stick`` without its banner,
-the twin footed domino buffer. It is one row high and 11 sites (5.06 um) wide. Its parameters carry
-the names that the cell's Hdl21 module takes (``k``, ``twin_w``, ``keeper_l`` and
-``pullup_w``), so a variant takes the same overrides in both sources::
+the twin footed domino buffer. It is one row high and 9 sites (4.14 um) wide. Its
+parameters carry the names that the cell's Hdl21 module takes (``W0``, ``k``,
+``twin_w``, ``keeper_l`` and ``pullup_w``), so a variant takes the same overrides
+in both sources::
 
    cell     utd_dbuf_tw_1
    height   1
-   sites    11
+   sites    9
 
+   param    W0         0.42
    param    k          1.25
    param    twin_w     0.42
    param    keeper_l   1.0
@@ -242,39 +250,46 @@ the names that the cell's Hdl21 module takes (``k``, ``twin_w``, ``keeper_l`` an
    #        letter  kit device      width      length
    device   P       pfet_01v8_hvt   0.42       0.15        # precharge
    device   K       pfet_01v8_hvt   0.42       keeper_l    # keeper
-   device   U       pfet_01v8_hvt   pullup_w   0.15        # output pull-up, four fingers
+   device   U       pfet_01v8_hvt   pullup_w   0.15        # output pull-up, three fingers
    device   D       nfet_01v8       0.42       0.15        # output pull-down
-   device   F       nfet_01v8       0.42*k     0.15        # foot
-   device   A       nfet_01v8       0.42*k     0.15        # input
+   device   F       nfet_01v8       W0*k       0.15        # foot
+   device   A       nfet_01v8       W0*k       0.15        # input
    device   T       nfet_01v8       twin_w     0.15        # twin of A
 
    pin      C       CLK    input    clock
    pin      A       A      input
    pin      Z       Z      output
 
+   # Rows 4 and 5 lie at one height. The keeper and X poly contacts sit in row 4
+   # so that their pads stand upright, because a pad lying along the X strap
+   # leaves a poly.2 notch beside the next pull-up finger. Row 6 keeps the li1 of
+   # row 5, which joins the twin's drain to A, off the vias of the n row.
    base
-   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
-   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
-   c  K  c  P  c  U  c  U  c  U  c  U  c  .  .  .
-   .  o  .  g  .  g  .  g  .  g  .  g  .  .  .  .
-   .  .  .  g  .  g  g  g  o  g  g  g  .  .  .  .
-   .  .  .  o  .  g  .  .  .  .  .  g  .  o  .  .
-   .  .  .  g  .  g  .  .  .  .  .  g  .  g  .  .
-   .  .  c  F  c  D  c  .  .  .  c  T  c  A  n  c
-   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
-   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
+   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
+   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
+   c  P  c  K  p  p  c  U  c  U  p  c  p  U  p  c  .  .  .
+   .  g  .  g  .  .  .  g  .  g  .  .  .  g  .  .  .  .  .
+   .  o  .  o  .  .  .  o  .  g  .  .  .  g  .  .  .  .  .
+   .  g  .  .  .  g  g  g  g  g  g  g  g  g  .  .  o  .  .
+   .  g  .  .  .  g  .  .  .  .  .  .  g  .  .  .  g  .  .
+   c  F  c  .  c  D  c  .  .  .  c  n  T  n  c  n  A  c  .
+   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
+   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
 
+   # The met1 of Z runs on over A and the X drop starts in row 2. Columns are
+   # spaced only against their own row, and this holds the X drop clear of the
+   # li1 of A.
    back
-   =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =
-   l  .  .  .  l  .  .  .  l  .  .  .  l  .  .  .
-   |  v  +  -  +  -  v  -  +  -  v  .  |  .  .  .
-   .  l  |  .  .  .  |  .  .  .  .  .  .  .  .  .
-   .  .  v  -  -  -  +  -  v  -  -  -  -  -  -  v
-   .  .  .  C  .  .  Z  .  .  .  l  l  l  A  .  |
-   .  .  .  .  .  .  |  .  .  .  |  .  .  .  .  |
-   .  .  v  -  +  -  +  -  -  -  +  -  v  .  .  |
-   .  .  .  .  l  .  .  .  .  .  .  .  .  .  .  .
-   =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =
+   =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =
+   |  .  .  .  .  .  |  .  .  .  .  |  .  .  .  .  .  .  .
+   |  .  |  m  -  -  +  -  v  -  -  +  -  -  -  v  -  .  m
+   .  .  l  x  v  -  -  m  -  -  -  -  -  -  -  -  -  -  m
+   l  C  .  v  .  .  .  v  .  .  .  .  .  .  .  .  .  .  m
+   .  .  .  l  Z  .  .  .  .  .  l  l  l  l  l  l  A  .  m
+   .  .  .  .  |  .  .  .  .  .  |  .  .  .  .  .  .  .  m
+   |  .  v  -  +  -  +  -  -  -  +  -  -  -  v  .  .  v  m
+   |  .  .  .  .  .  |  .  .  .  .  .  .  .  .  .  .  .  .
+   =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =
 
 The grid rows map to the cell as listed below, counted from the top. Columns are
 counted from 0 at the left. The heights are those at which the present rule table
@@ -292,63 +307,59 @@ places the rows.
      - VPWR rail.
    * - 1
      - 2.715
-     - li1 straps (``l``) in columns 0, 4, 8 and 12, which join the source
-       contacts of the P row below to VPWR.
+     - li1 straps in columns 0, 6 and 11, which join the VPWR contacts of the P
+       row below to the rail.
    * - 2
-     - 2.11
-     - P row. One p run from column 0 to 12 holds the keeper K, the precharge
-       device P and the output pull-up U, drawn at four gates and so folded into
-       four fingers of 0.75 um. The contacts at columns 0, 4, 8 and 12 are VPWR.
-       The contact at column 2 is X, the drain of K and P, and leaves downward in
-       li1 under a ``+``. The contacts at columns 6 and 10 are Z and each has a
-       ``v`` onto the first met1 track. That track runs from column 1 to 10 and
-       ends on a ``v`` above the keeper, from which li1 runs down to the keeper's
-       gate contact, so the keeper is gated by Z.
+     - 1.985
+     - P row. One p run from column 0 to 15 holds the precharge P (column 1),
+       the keeper K (column 3) and the three 1.0 um fingers of the pull-up U
+       (columns 7, 9 and 13). The plain diffusion in columns 4 and 5 lies under
+       the keeper's 1.0 um gate and takes its 0.42 um height. Column 2 is X,
+       columns 8 and 15 are Z. The first met1 track joins the two Z contacts
+       through vias and drops in column 3 to the keeper's gate. Column 18
+       starts the met1 drop of X.
    * - 3
-     - 1.41
-     - Poly contact row of the keeper (``o`` in column 1). The poly of P (column
-       3) and of the four U fingers runs down, and so does the li1 of X (column 2)
-       and of Z (column 6).
+     - 1.5
+     - The li1 of X leaves the P row in column 2 and reaches a via in column 4.
+       The second met1 track carries X from there to the poly contact in
+       column 7 and on to column 18, crossing the Z drop of column 3.
    * - 4
-     - 1.405
-     - Poly strap ``g g g o g g g`` from column 5 to 11, which joins the U
-       fingers, the gate of D (column 5) and the gate of T (column 11) to one
-       poly contact in column 8. The second met1 track is X. It has a ``v`` on the
-       li1 from the P row's X contact (column 2), on the poly contact (column 8)
-       and on the li1 down to A's drain (column 15). Z's li1 crosses it at column 6.
+     - 1.07
+     - Poly contacts of CLK (column 1, with the C label), of the keeper (column
+       3, with a via onto Z) and of X (column 7, with a via onto the X track).
+       These three pads stand upright.
    * - 5
      - 1.065
-     - Poly contact row of the inputs. The ``o`` in column 3 carries the poly
-       shared by P and F and is labelled C (CLK). The ``o`` in column 13 is A's
-       gate and is labelled A. The Z label lies on Z's li1 in column 6. The li1
-       ``l l l`` in columns 10 to 12 joins the twin's drain to A.
+     - The X poly strap from column 5 to 13, which joins the pull-down D, the
+       pull-up fingers and the twin T, and A's poly contact in column 16. The
+       li1 of Z runs from the keeper contact to column 4 (the Z label) and down
+       to D's drain. The li1 of A runs from the twin's drain (column 10) to A's
+       contact (the A label).
    * - 6
-     - 0.94
-     - Poly of P and F, D, T and A, and the li1 of Z, of the twin's drain and of
-       X, continue down.
+     - 0.53
+     - Poly and li1 passing down. The row keeps the li1 of row 5 apart from the
+       vias of the N row.
    * - 7
      - 0.525
-     - N row with two n runs. F and D (columns 2 to 6) share the VGND contact in
-       column 4, and D's drain in column 6 is Z. T and A (columns 10 to 15) share
-       the contact in column 12, which is the foot node F. The twin's drain in
-       column 10 is A, and A's drain in column 15 is X. The ``n`` in column 14 is
-       plain diffusion. The third met1 track joins F's drain (column 2) to the
-       shared contact in column 12. It crosses the li1 of VGND (column 4), Z
-       (column 6) and the twin's drain (column 10).
+     - N row with three runs: VGND, the foot F and its drain (columns 0 to 2);
+       Z, the pull-down D and VGND (columns 4 to 6); and A, the twin T, the foot
+       node, the input A and X (columns 10 to 17). The third met1 track joins
+       the foot's drain (column 2) to the foot node of the third run (column
+       14). X arrives by met1 in column 18 and a via on column 17.
    * - 8
      - 0.005
-     - li1 strap in column 4 from the F and D source to VGND.
+     - li1 straps to VGND in columns 0 and 6.
    * - 9
      - 0
      - VGND rail.
 
 The twin T is therefore gated by X, with its drain on A and its source on the foot
-node, as in the Hdl21 module. Rows 8 up to 3 are packed upward from VGND, and rows
-2 and 1, from the P row on, are pulled toward VPWR (section 7). Rows 3 and 4 and
-the straps of rows 1 and 8 lie only 5 nm from their neighbours, because no rule
-holds them further apart. The P row rises until its poly ends 0.105 um below the
-VPWR edge, so its 0.75 um fingers span 1.735 to 2.485 um, inside the n-well from
-1.305 um.
+node, as in the Hdl21 module. Rows 4 and 5 lie 5 nm apart and act as one row of
+poly contacts. The P row rises until its poly ends 0.105 um below the VPWR edge,
+so its 1.0 um fingers span 1.485 to 2.485 um, 0.18 um inside the n-well from
+1.305 um. The met1 of Z runs on past column 15 in row 2, because columns are
+spaced only against their own row and that stub holds the X drop of column 18
+clear of A's li1.
 
 7. Placement
 ============
@@ -401,7 +412,9 @@ spacing. A row's shapes include the wires between its points. Diffusion, poly an
 licon also keep their edge margin from the band's edges, which are the centre
 lines of its rails, so that mirrored rows abut cleanly. A row with p diffusion is
 raised further until its p diffusion lies difftap.8 (0.18 um) inside the n-well,
-whose lower edge is 1.305 um from VGND. Then the rows from the row nearest VPWR
+whose lower edge is 1.305 um from VGND. A row with poly contacts is raised, where
+needed, until the npc that Magic draws 0.1 um round each of its cuts (licon.15)
+either reaches the npc band of section 9 or lies npc.2 (0.27 um) above it. Then the rows from the row nearest VPWR
 down to the first row that holds p diffusion are pulled toward VPWR as far as the
 rows above them and the VPWR edge allow, so the p row sits under its rail and the
 rows below it stay near VGND.
@@ -424,9 +437,45 @@ from it, and a p diffusion lies difftap.8 (0.18 um) inside it.
        sides
      - from -0.085 to 1.305, and from 4.135 to 5.525
 
+The tallest fingers follow from these margins and spacings. A p finger reaches
+1.0 um, from difftap.8 inside the n-well at 1.305 um up to poly.8 and the poly
+margin below the VPWR edge. With one row of poly contacts between the p and n
+rows, and a strap row between each diffusion row and its rail, an n finger of
+0.655 um fits beside a 1.0 um p finger, and each 5 nm more of n finger costs
+5 nm of p finger. The limits are listed below for both heights, and each half
+of a double-height cell has those of a single-height cell. The cases
+``tests/cases/stick/utd_stick_row.stick`` and ``tests/cases/double/dbl_cross.stick``
+reach them, and one grid step more stops the converter at the p row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Height
+     - Largest p finger (um)
+     - Largest n finger with it (um)
+   * - 1
+     - 1.0
+     - 0.655
+   * - 2, each half
+     - 1.0
+     - 0.655
+
 After placement every pair of drawn shapes, wires included, is checked against the
 spacings of section 8, every p diffusion against the n-well enclosure and every n
-diffusion against the n-well spacing.
+diffusion against the n-well spacing. Each of diffusion, poly, li1 and met1 is then
+painted on a 5 nm raster, and any empty gap along a row or a column of the raster
+that is narrower than the layer's spacing fails, whether its two sides belong to
+one net or two. The kit's spacing rules hold across any empty space, so a notch
+in one net (a poly pad lying 0.19 um beside a finger of its own strap, say) is
+as wrong as a gap between two nets. Last, the diffusion beside every gate must keep
+the gate's full width for poly.7 (0.25 um) on both sides before it narrows, ends
+or meets another gate, because Magic checks the source and drain overhang of each
+transistor (plain diffusion that steps down from a wide twin to a narrower
+neighbour is the usual cause). The npc round every poly contact must reach the
+npc band or keep npc.2 from it. Where the npc of two poly contacts lies closer than
+npc.2, Magic bridges it with a step that can end short of the band, so both must
+then reach the band if one does.
 
 8. Drawn shapes
 ===============
@@ -450,8 +499,12 @@ Each element is drawn about its grid point to the sizes below, taken from
    * - ``c``
      - Diffusion 0.25 um wide (licon.1 with licon.5a on each side). A column of
        0.17 um licon cuts at a 0.34 um pitch (licon.1 plus licon.2), as many as fit
-       with licon.5c to the diffusion's top and bottom, centred. li1 0.17 um wide
-       over the cuts, extended by li.5 (0.08 um) beyond the first and last.
+       with licon.5c to the diffusion's top and bottom, centred. Where the
+       contact's li1 reaches a rail, as a source strapped to its rail does, the
+       li1 is 0.17 um wide and extends li.5 (0.08 um) beyond the first and last
+       cut. Any other contact's li1 spans the cuts exactly and is widened by
+       li.5 on each side to 0.33 um, as the kit's drain contacts are, because
+       li.5 needs the enclosure on one pair of opposite sides only.
    * - ``o``
      - Poly pad 0.33 um along its poly (licon.8a) by 0.27 um across it
        (licon.8). The pad stands upright where the poly at the contact runs only
@@ -492,16 +545,17 @@ converter.
    * - Poly, poly of another net
      - poly.2
      - 0.21
-   * - Poly, diffusion, except a gate on its own run where the diffusion is no
-       higher than the gate
+   * - Poly, diffusion, except a gate's poly on its own run where the diffusion
+       is no higher than the gate. Poly of a ``g`` straight above or below a gate,
+       and the wires of that column, count as the gate's end cap
      - poly.4
      - 0.075
    * - Diffusion licon, diffusion licon
      - licon.2
      - 0.17
    * - Poly licon, poly licon
-     - 2 x licon.15 + npc.2
-     - 0.47
+     - licon.2
+     - 0.17
    * - Diffusion licon, poly licon
      - licon.14
      - 0.19
@@ -524,8 +578,11 @@ converter.
      - m1.2
      - 0.14
 
-Magic draws the npc layer around each poly contact itself. The spacing between
-poly licons allows for that enclosure (licon.15) and the npc spacing. A poly licon
+Magic draws the npc layer around each poly contact itself, 0.1 um beyond the cut
+(licon.15), and bridges gaps in it narrower than npc.2 (0.27 um). Two poly licons
+of one cell therefore need only licon.2, and the pads around them poly.2 where
+their nets differ. Magic does not bridge npc between two cells, so the edge margin
+of a poly licon keeps licon.15 and half of npc.2. A poly licon
 must stay licon.9 (0.11 um) from psdm, which encloses p diffusion by psdm.5a
 (0.125 um), so it stays 0.235 um from p diffusion. Columns at either end
 of a run are also held apart so that diffusion reaches poly.7 (0.25 um) beyond the
@@ -636,6 +693,18 @@ top rail.
        cell it continues 0.19 um beyond VPWR.
    * - ``MASKHINTS_HVTP``
      - From 1.25 um above each VGND rail to the VPWR rail.
+   * - ``MASKHINTS_NPC``
+     - From 0.975 um above each VGND rail up to 1.455 um, or up to the poly
+       licon edge margin (0.235 um) below the VPWR edge in a half that holds
+       no p diffusion.
+
+The kit's cells draw npc as one band across their full width, from 0.975 um above
+VGND up to 1.345 um or more, so the bands of abutted cells merge. The npc band of
+a utd_sc cell starts at the same height and overlaps every kit band at the cell's
+side. Its top, 1.455 um, keeps licon.4 (0.09 um) from the lowest cut that a p
+contact can have, at 0.06 um above a p finger that starts 0.18 um inside the
+n-well. Magic adds the band to the npc it draws round each poly licon, so the
+converter places and checks every poly contact against it (sections 7 and 10).
 
 The file is first written as ``CELL.mag.part`` and renamed when it is complete.
 
@@ -678,8 +747,8 @@ file's path only. The errors are listed below.
        or not a pin in the back grid. Rows of unequal length, or grids of unequal
        size.
    * - Rails and points
-     - An ``=`` outside a full rail row. Anything in the base grid on a rail row.
-       The wrong number of rail rows, or a first or last row that is not a rail. A
+     - An ``=`` outside a full rail row. Anything in the base grid on an outer
+       rail row, or anything but ``g`` on the middle rail row. The wrong number of rail rows, or a first or last row that is not a rail. A
        ``c`` or ``o`` with no li1 above it. A pin placed nowhere.
    * - Diffusion
      - A ``c`` with no diffusion or gate in its run. A run that mixes n and p,
@@ -693,8 +762,12 @@ file's path only. The errors are listed below.
        below the n-well. A row that does not fit in the cell's height, with the
        shortfall.
    * - Final check
-     - Two shapes closer than their spacing, with both layers, the gap and the
-       rule. A p diffusion outside the n-well's enclosure, or an n diffusion too
+     - Two shapes closer than their spacing, with both layers, the gap, the
+       least spacing and the rule's name in parentheses. A gap inside one layer
+       narrower than its spacing, with the rule's name, reported at the nearest
+       shape of that layer. A diffusion that narrows less than poly.7 beyond a
+       gate, reported at the gate. A poly contact whose npc comes within npc.2
+       of the npc band without reaching it, alone or through a bridge. A p diffusion outside the n-well's enclosure, or an n diffusion too
        close to the n-well.
 
 11. Limits
@@ -711,10 +784,84 @@ The converter has the limits below.
 * A diffusion contact is one column of cuts, and contacted diffusion is at least
   0.29 um high. The li1 pad of a poly contact lies along the row.
 * A cell is one or two rows high. Its grid begins and ends with a rail row, and a
-  double-height grid has three rail rows with VPWR in the middle.
+  double-height grid has three rail rows with VPWR in the middle. Only poly
+  crosses the middle rail.
 * Every column has one x for all rows, and every row one y for all columns.
   Rows and columns that no rule holds apart may lie 5 nm apart.
+* Columns are placed from the shapes of each row alone. Shapes of two rows that
+  end up side by side, such as two p runs in rows of different heights, are held
+  apart only by row placement, which fails where they overlap in x.
 * The converter keeps the spacings of its own table and the n-well rules, and
   draws every width and enclosure to the table. It is not a DRC. Sign-off's drc
   check judges the cell.
 * A pin letter next to a rail joins that rail.
+
+12. Conversion ranges of the cells
+==================================
+
+Every stick of the library takes the overrides that its Hdl21 module takes, so a
+sizing variant is drawn from the same file. The ranges below were converted point
+by point, and each point was checked once by hand with Magic's full DRC (only the
+tap rules nwell.4, LU.2 and LU.3 of a lone cell remain) and with netgen against
+the schematic exported with the same overrides. ``tests/test_ranges.py`` converts
+every point in CI, and sign-off judges the default point. The twin cells were run at k of 1.0,
+1.125, 1.25, 1.375 and 1.5 with twin_w of 0.42, 0.55 and 0.65 um at W0 = 0.42 um,
+and at W0 = 0.65 um with k = 1.0 and the same three twin widths. The partners were
+run at W0 of 0.42 and 0.65 um. Every point converts and passes, so none of them is
+a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 10 20 42
+
+   * - Cell
+     - Height
+     - Sites
+     - Required range
+     - Sizing-study overrides that do not convert
+   * - utd_dbuf_cv_1
+     - 1
+     - 8
+     - 2 of 2 points
+     - keeper_l 1.5, pullup_w 4.0
+   * - utd_dbuf_tw_1
+     - 1
+     - 9
+     - 18 of 18 points
+     - keeper_l 1.5, pullup_w 4.0, W0 0.55 at k = 1.25
+   * - utd_and2_cv_1
+     - 1
+     - 8
+     - 2 of 2 points
+     - keeper_l 1.5, pullup_w 4.0
+   * - utd_and2_tw_1
+     - 1
+     - 12
+     - 18 of 18 points
+     - keeper_l 0.5 and 1.5, pullup_w 4.0, W0 0.55 at k = 1.25
+   * - utd_ao21_cv_1
+     - 1
+     - 10
+     - 2 of 2 points
+     - keeper_l 1.5, pullup_w 4.0
+   * - utd_ao21_tw_1
+     - 1
+     - 16
+     - 18 of 18 points
+     - keeper_l 1.5, pullup_w 4.0, W0 0.55 at k = 1.25
+   * - utd_maj3_cv_1
+     - 2
+     - 8
+     - 2 of 2 points
+     - keeper_l 0.5 and 1.5, pullup_w 4.0
+   * - utd_maj3_tw_1
+     - 2
+     - 16
+     - 18 of 18 points
+     - keeper_l 1.5, pullup_w 4.0
+
+The last column lists the points of the sizing study's sweeps (keeper lengths of
+0.5 and 1.5 um, a 4.0 um pull-up, W0 of 0.55 um) that the present sticks do not
+convert, from ``python -m utd.stick`` at the defaults otherwise. A 4.0 um pull-up
+needs a fourth finger, since 1.0 um is the tallest p finger, and W0 = 0.55 um at
+k = 1.25 asks for a 0.69 um n finger. The study draws those points as variants.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from utd.stick import StickError, convert
+from utd.stick import RulesError, StickError, convert
 from utd.stick.layout import gap
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -18,6 +18,8 @@ CASES = ROOT / "tests" / "cases" / "stick"
 RULES = ROOT / "tech" / "rules.toml"
 TWIN  = "cells/utd_dbuf_tw_1/utd_dbuf_tw_1.stick"
 ONE   = CASES / "utd_stick_one.stick"
+ROW   = CASES / "utd_stick_row.stick"
+PLAIN = CASES / "utd_stick_plain.stick"
 STACK = CASES / "utd_stick_stack.stick"
 
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
@@ -218,17 +220,17 @@ def with_sites(folder, sites):
     return write_case(folder, replace_line(text, number, f"sites    {sites}"), "utd_dbuf_tw_1"), number
 
 
-def test_twin_converts_with_eleven_sites(tmp_path):
-    path, _ = with_sites(tmp_path, 11)
+def test_twin_converts_with_nine_sites(tmp_path):
+    path, _ = with_sites(tmp_path, 9)
     _, layout, text = convert(path, RULES)
-    assert layout.width == 11 * 460
-    assert "string FIXED_BBOX 0 0 1012 544" in text
+    assert layout.width == 9 * 460
+    assert "string FIXED_BBOX 0 0 828 544" in text
 
 
-def test_twin_fails_with_ten_sites(tmp_path):
-    path, number = with_sites(tmp_path, 10)
+def test_twin_fails_with_eight_sites(tmp_path):
+    path, number = with_sites(tmp_path, 8)
     error = failure(path)
-    assert error.message == "the cell needs 4.765 um, more than 10 sites (4.6 um)"
+    assert error.message == "the cell needs 4.09 um, more than 8 sites (3.68 um)"
     assert (error.line, error.column) == (number, 1)
 
 
@@ -247,36 +249,61 @@ def least_li_gap(layout):
     return least
 
 
-def test_raised_li_spacing_moves_geometry(tmp_path):
+def least_gap(layout, one_layer, other_layer):
+    gaps = [max(gap(one, other)) for one in layout.final for other in layout.final
+            if one.layer == one_layer and other.layer == other_layer and one is not other and (one.net is None or one.net != other.net)]
+    return min(gaps)
+
+
+def test_raised_li_spacing_moves_columns(tmp_path):
     _, before, text_before = convert(ROOT / TWIN, RULES)
     _, after, text_after = convert(ROOT / TWIN, rules_with(tmp_path, "li.3", 0.18))
 
     assert least_li_gap(before) == 170
     assert least_li_gap(after) >= 180
     assert after.x != before.x
-    assert after.y != before.y
     assert text_after != text_before
 
 
-def test_raised_li_spacing_no_longer_fits(tmp_path):
+def test_raised_contact_spacing_moves_rows(tmp_path):
+    _, before, _ = convert(ROOT / TWIN, RULES)
+    _, after, _ = convert(ROOT / TWIN, rules_with(tmp_path, "licon.14", 0.20))
+
+    assert least_gap(before, "licon_p", "diff") == 190
+    assert least_gap(after, "licon_p", "diff") >= 200
+    assert after.y != before.y
+
+
+def test_raised_li_spacing_no_longer_fits_the_sites(tmp_path):
     error = failure(ROOT / TWIN, rules=rules_with(tmp_path, "li.3", 0.20))
-    assert "does not fit in the cell's height" in error.message
+    assert error.message == "the cell needs 4.17 um, more than 9 sites (4.14 um)"
 
 
+def test_raised_poly_spacing_no_longer_fits_the_height(tmp_path):
+    error = failure(ROOT / TWIN, rules=rules_with(tmp_path, "poly.2", 0.22))
+    assert error.message == "this row does not fit in the cell's height (0.005 um short)"
+
+
+# an end contact is 0.215 um from its gate by licon.11; poly.7 of 0.30 um pushes it to 0.25 um
 def test_raised_gate_extension_is_honoured(tmp_path):
-    _, _, before = convert(ROOT / TWIN, RULES)
-    try:
-        _, _, after = convert(ROOT / TWIN, rules_with(tmp_path, "poly.7", 0.30))
-    except StickError:
-        return
-    assert after != before, "poly.7 raised to 0.30 um left the layout unchanged"
+    _, before, _ = convert(PLAIN, RULES, {"wide": 0.42})
+    _, after, _ = convert(PLAIN, rules_with(tmp_path, "poly.7", 0.30), {"wide": 0.42})
+    assert [before.x[1] - before.x[0], before.x[7] - before.x[6]] == [215, 215]
+    assert [after.x[1] - after.x[0], after.x[7] - after.x[6]] == [250, 250]
+
+
+# the poly contact beside the gate then leaves a 10 nm notch in the gate's poly
+def test_raised_gate_extension_opens_a_notch(tmp_path):
+    error = failure(ROW, rules=rules_with(tmp_path, "poly.7", 0.30))
+    assert error.message == "poly has a gap of 0.01 um, narrower than 0.21 um (poly.2)"
 
 
 @pytest.mark.parametrize("name", rule_names())
 def test_missing_rule_fails(tmp_path, name):
-    with pytest.raises(Exception) as caught:
-        convert(ROOT / TWIN, rules_without(tmp_path, name))
-    assert name in str(caught.value)
+    path = rules_without(tmp_path, name)
+    with pytest.raises(RulesError) as caught:
+        convert(ROOT / TWIN, path)
+    assert str(caught.value) == f"{path}: [rules] lacks {name} and has unknown nothing"
 
 
 def test_missing_rule_writes_nothing(tmp_path):
@@ -416,9 +443,6 @@ def test_default_nfet_widths(tmp_path):
     assert gate_heights(make_mag(TWIN, tmp_path)) == [105, 84, 84, 105]
 
 
-# Listed miss (signoff/pending, tests:k_override): the single-height dbuf stick
-# is 0.105 um short of the height that a 0.63 um foot and input need.
-@pytest.mark.xfail(strict=True, reason="listed miss: k = 1.5 does not fit the dbuf stick")
 def test_k_override_widens_foot_and_input(tmp_path):
     assert gate_heights(make_mag(TWIN, tmp_path, "k=1.5")) == [126, 84, 84, 126]
 
@@ -428,10 +452,10 @@ def test_twin_width_override(tmp_path):
 
 
 def test_variant_keeps_source_path(tmp_path):
-    output = tmp_path / "utd_dbuf_tw_2.mag"
-    result = run_stick(TWIN, output, cell="utd_dbuf_tw_2")
+    output = tmp_path / "utd_dbuf_tw_1_k150.mag"
+    result = run_stick(TWIN, output, "k=1.5", cell="utd_dbuf_tw_1_k150")
     assert result.returncode == 0, result.stderr
-    assert output.read_text().splitlines()[0] == f"# utd_dbuf_tw_2: written by make mag (python -m utd.stick) from {TWIN}"
+    assert output.read_text().splitlines()[0] == f"# utd_dbuf_tw_1_k150: written by make mag (python -m utd.stick) from {TWIN}"
 
 
 # ----------------------------------------------------------------------------
@@ -475,7 +499,7 @@ def test_magic_reads_back_twin(tmp_path):
         assert device["body"] == ("VPB" if device["model"] == PFET else "VNB")
 
     # internal nets by role
-    dynamic = {device["gate"] for device in devices if device["model"] == PFET and device["w"] == 0.75}
+    dynamic = {device["gate"] for device in devices if device["model"] == PFET and device["w"] == 1.0}
     assert len(dynamic) == 1
     foot = [device for device in devices if device["model"] == NFET and device["gate"] == "CLK"]
     assert len(foot) == 1
@@ -490,7 +514,7 @@ def test_magic_reads_back_twin(tmp_path):
         return kind, device["w"], device["l"], names.get(device["gate"], device["gate"]), ends
 
     expected = Counter({
-        ("p", 0.75, 0.15, "X", frozenset({"Z", "VPWR"})): 4,
+        ("p", 1.0, 0.15, "X", frozenset({"Z", "VPWR"})): 3,
         ("p", 0.42, 1.0, "Z", frozenset({"X", "VPWR"})): 1,
         ("p", 0.42, 0.15, "CLK", frozenset({"X", "VPWR"})): 1,
         ("n", 0.42, 0.15, "X", frozenset({"Z", "VGND"})): 1,
@@ -538,8 +562,8 @@ def test_contact_takes_the_wider_neighbour_on_either_side():
 
 def test_final_check_locates_a_diffusion_wire_outside_the_well():
     _, layout, _ = convert(TWIN, RULES)
-    wire = next(shape for shape in layout.final if shape.layer == "diff" and shape.kind == "p" and shape.x1 > shape.x0 and shape.gate is None
+    wire = next(shape for shape in layout.final if shape.layer == "diff" and shape.kind == "p" and shape.x1 > shape.x0
                 and not any(other is shape for row in layout.shapes.values() for other in row))
-    layout.final.append(wire.moved(0, -600))
+    layout.final.append(wire.moved(-3000, -600))
     with pytest.raises(StickError, match="p diffusion outside the n-well's enclosure"):
         layout.check()

@@ -1,21 +1,21 @@
 # ----------------------------------------------------------------------------
 # devices.py: kit transistor instance makers
 # ----------------------------------------------------------------------------
-from decimal import ROUND_HALF_UP, Decimal
+from decimal import Decimal
 
 import hdl21 as h
 import sky130_hdl21
 from sky130_hdl21.primitives import primitives as kit
 
-GRID = Decimal("0.005")
+from utd.grid import finger_nm
 
 
 def snap(length) -> Decimal:
-    """Round a drawn size in um to the nearest 5 nm grid point."""
-    steps = (Decimal(repr(float(length))) / GRID).quantize(Decimal(1), ROUND_HALF_UP)
+    """A drawn size in um, rounded down to the 5 nm grid as the stick converter rounds it."""
+    steps = finger_nm(float(length))
     if steps <= 0:
         raise ValueError(f"device size {length} um is not positive")
-    return (steps * GRID).normalize()
+    return (Decimal(steps) / 1000).normalize()
 
 
 def nfet(w, l) -> h.ExternalModuleCall:

@@ -7,17 +7,10 @@ import math
 import tomllib
 from collections import defaultdict
 
-from .parse import DEVICE_KINDS, StickError, fingers_width
+import numpy as np
 
-GRID = 5  # nm
-
-
-def snap_down(value):
-    return int(math.floor(value / GRID + 1e-9)) * GRID
-
-
-def nm(microns):
-    return round(microns * 1000)
+from ..grid import GRID, finger_nm, nm, snap_down, snap_up
+from .parse import DEVICE_KINDS, StickError
 
 
 @dataclasses.dataclass
@@ -35,7 +28,7 @@ RULE_NAMES = {"difftap.1", "difftap.3", "difftap.8", "difftap.9", "poly.1a", "po
               "m1.4", "m1.5", "m1.6"}
 AREA_RULES = {"li.6", "m1.6"}
 TEMPLATE_NAMES = {"site_width", "row_height", "rail_width", "rail_li", "nwell_bottom", "nwell_top", "nwell_side",
-                  "nsdm", "psdm", "hvtp"}
+                  "nsdm", "psdm", "hvtp", "npc"}
 
 
 class RulesError(Exception):
@@ -71,9 +64,10 @@ class Shape:
     y1: int
     net: tuple = None   # connected piece on its own layer
     kind: str = ""      # n or p for diffusion
-    gate: tuple = None  # (diffusion run, y0, y1) where this poly is a gate
+    gates: tuple = ()   # (diffusion run, height) of each gate whose poly column this is
+    channel: bool = False  # the diffusion under a gate
     height: int = 0     # diffusion height where this shape sits
-    where: tuple = None  # (plane, row, column) for messages
+    where: tuple = None  # (row, column) of the grid point, for messages
 
     def moved(self, dx, dy):
         return dataclasses.replace(self, x0=self.x0 + dx, x1=self.x1 + dx, y0=self.y0 + dy, y1=self.y1 + dy)
@@ -86,36 +80,45 @@ class Shape:
 # Spacing rules between shapes
 # ----------------------------------------------------------------------------
 
-def spacing(rules, one, other):
-    """Least gap between two shapes, or None where no rule applies."""
+def spacing_rule(rules, one, other):
+    """(least gap, rule) between two shapes, or None where no rule applies."""
     pair = {one.layer, other.layer}
     if pair == {"diff"}:
-        return rules["difftap.3"] if one.net != other.net else None
+        return (rules["difftap.3"], "difftap.3") if one.net != other.net else None
     if pair == {"poly"}:
-        return rules["poly.2"] if one.net != other.net else None
+        return (rules["poly.2"], "poly.2") if one.net != other.net else None
     if pair == {"poly", "diff"}:
         poly, diff = (one, other) if one.layer == "poly" else (other, one)
-        if poly.gate and poly.gate[0] == diff.net and diff.height <= poly.gate[2] - poly.gate[1]:
+        if any(run == diff.net and diff.height <= height for run, height in poly.gates):
             return None
-        return rules["poly.4"]
+        return rules["poly.4"], "poly.4"
     if pair == {"licon_d"}:
-        return rules["licon.2"]
+        return rules["licon.2"], "licon.2"
     if pair == {"licon_p"}:
-        return rules["licon.15"] * 2 + rules["npc.2"]
+        # Magic bridges npc gaps below npc.2 within a cell, so only the cuts are spaced
+        return rules["licon.2"], "licon.2"
     if pair == {"licon_d", "licon_p"}:
-        return rules["licon.14"]
+        return rules["licon.14"], "licon.14"
     if pair == {"licon_d", "poly"}:
-        return rules["licon.11"]
+        return rules["licon.11"], "licon.11"
     if pair == {"licon_p", "diff"}:
         diff = one if one.layer == "diff" else other
-        return max(rules["licon.14"], rules["licon.9"] + rules["psdm.5a"]) if diff.kind == "p" else rules["licon.14"]
+        if diff.kind == "p" and rules["licon.9"] + rules["psdm.5a"] > rules["licon.14"]:
+            return rules["licon.9"] + rules["psdm.5a"], "licon.9 + psdm.5a"
+        return rules["licon.14"], "licon.14"
     if pair == {"li"}:
-        return rules["li.3"] if one.net != other.net else None
+        return (rules["li.3"], "li.3") if one.net != other.net else None
     if pair == {"mcon"}:
-        return rules["ct.2"]
+        return rules["ct.2"], "ct.2"
     if pair == {"met1"}:
-        return rules["m1.2"] if one.net != other.net else None
+        return (rules["m1.2"], "m1.2") if one.net != other.net else None
     return None
+
+
+def spacing(rules, one, other):
+    """Least gap between two shapes, or None where no rule applies."""
+    found = spacing_rule(rules, one, other)
+    return found[0] if found else None
 
 
 def margin(rules, layer):
@@ -123,10 +126,6 @@ def margin(rules, layer):
     return {"diff": rules["difftap.3"] // 2, "poly": snap_up(rules["poly.2"] / 2), "li": snap_up(rules["li.3"] / 2),
             "met1": rules["m1.2"] // 2, "licon_d": snap_up(rules["licon.2"] / 2),
             "licon_p": rules["licon.15"] + snap_up(rules["npc.2"] / 2), "mcon": snap_up(rules["ct.2"] / 2)}[layer]
-
-
-def snap_up(value):
-    return int(math.ceil(value / GRID - 1e-9)) * GRID
 
 
 # Layers that no rail covers, kept half a spacing inside the row's edges
@@ -173,6 +172,7 @@ class Layout:
         self.runs = self.find_runs()
         self.heights = self.device_heights()
         self.pieces = self.connect()
+        self.rail_li = {self.pieces.find(("li", row, 0)) for row in self.rails}
         self.shapes = {(row, column): self.point_shapes(row, column) for row in range(self.nrows) for column in range(self.ncols)}
 
     def fail(self, plane, row, column, message):
@@ -189,12 +189,17 @@ class Layout:
             for column, char in enumerate(self.back[row]):
                 if char == "=" and row not in rails:
                     self.fail("back", row, column, "'=' marks a rail row and fills it")
-            if row in rails and any(char != "." for char in self.base[row]):
-                column = next(index for index, char in enumerate(self.base[row]) if char != ".")
-                self.fail("base", row, column, "nothing is drawn in the base grid on a rail row")
         wanted = self.stick.height + 1
         if len(rails) != wanted or rails[0] != 0 or rails[-1] != self.nrows - 1:
             self.fail("back", 0, 0, f"a height of {self.stick.height} needs {wanted} rail rows, the first and last among them")
+
+        # poly may cross the middle rail of a double-height cell, over its n-well
+        for row in rails:
+            allowed = "." if row in (rails[0], rails[-1]) else ".g"
+            for column, char in enumerate(self.base[row]):
+                if char not in allowed:
+                    message = "nothing is drawn in the base grid on an outer rail row" if allowed == "." else "the middle rail takes only poly ('g')"
+                    self.fail("base", row, column, message)
         return rails
 
     def check_characters(self):
@@ -255,7 +260,7 @@ class Layout:
         for letter, device in self.stick.devices.items():
             if not counts[letter]:
                 raise StickError(self.stick.path, device.line, 1, f"device '{letter}' is drawn nowhere")
-            width = fingers_width(device, len(counts[letter]))
+            width = finger_nm(device.width, len(counts[letter]))
             row, column = counts[letter][0]
             if width < self.rules["difftap.1"]:
                 self.fail("base", row, column, f"finger width {width / 1000:g} um of '{letter}' is below difftap.1 ({self.rules.values['difftap.1']:g} um)")
@@ -286,7 +291,7 @@ class Layout:
         char, above = self.base[row][column], self.back[row][column]
         found = {}
         if row in self.rails:
-            return {"li": "hv", "met1": "hv"}
+            return {"li": "hv", "met1": "hv", "poly": "v"} if char == "g" else {"li": "hv", "met1": "hv"}
         if char in self.stick.devices:
             found["poly"], found["diff"] = "v", "h"
         elif char in "np":
@@ -314,11 +319,11 @@ class Layout:
     def diffusion_height(self, row, column):
         if (row, column) in self.heights:
             return self.heights[row, column]
-        near = [self.heights[row, other] for other in (column - 1, column + 1) if (row, other) in self.heights]
-        if near:
-            return max(near)
         run = self.runs[row, column]
-        return max(height for (line, other), height in self.heights.items() if line == row and self.runs.get((line, other)) == run)
+        fingers = [(abs(other - column), height) for (line, other), height in self.heights.items()
+                   if line == row and self.runs.get((line, other)) == run]
+        nearest = min(distance for distance, _ in fingers)
+        return max(height for distance, height in fingers if distance == nearest)
 
     def poly_width(self, row, column):
         """A poly wire in a gate's column is as wide as that gate is long."""
@@ -332,6 +337,11 @@ class Layout:
                     break
                 line += step
         return max(lengths, default=self.rules["poly.1a"])
+
+    def gate_beside(self, row, column):
+        """Gates straight above and below a poly point, whose end caps that poly continues."""
+        return tuple((self.net("diff", line, column), self.heights[line, column]) for line in (row - 1, row + 1)
+                     if 0 <= line < self.nrows and self.base[line][column] in self.stick.devices)
 
     def poly_runs_vertically(self, row, column):
         near = [(row + step, column, "v") for step in (-1, 1)] + [(row, column + step, "h") for step in (-1, 1)]
@@ -348,14 +358,17 @@ class Layout:
             shapes.append(Shape(layer, x0, x1, y0, y1, net=net, where=where, **extra))
 
         if row in self.rails:
+            if char == "g":
+                width = self.poly_width(row, column)
+                add("poly", -width // 2, width // 2, -rules["poly.1a"] // 2, rules["poly.1a"] // 2, gates=self.gate_beside(row, column))
             return shapes
         half_licon = rules["licon.1"] // 2
         if char in self.stick.devices:
             height, length = self.heights[row, column], nm(self.stick.devices[char].length)
             low = -snap_down(height / 2)
-            add("diff", -length // 2, length // 2, low, low + height, kind=self.run_kind[self.runs[row, column]], height=height)
+            add("diff", -length // 2, length // 2, low, low + height, kind=self.run_kind[self.runs[row, column]], height=height, channel=True)
             add("poly", -length // 2, length // 2, low - rules["poly.8"], low + height + rules["poly.8"],
-                gate=(self.net("diff", row, column), low, low + height))
+                gates=((self.net("diff", row, column), height),))
         elif char in "np":
             height = self.diffusion_height(row, column)
             low = -snap_down(height / 2)
@@ -374,7 +387,12 @@ class Layout:
             for cut in range(cuts):
                 bottom = first + cut * pitch
                 add("licon_d", -half_licon, half_licon, bottom, bottom + rules["licon.1"])
-            add("li", -half_licon, half_licon, first - rules["li.5"], first + span + rules["li.5"])
+            # li1 that runs on to a rail encloses the cuts at its ends, as the kit's
+            # source contacts do; any other contact's li1 encloses them at its sides
+            if self.net("li", row, column) in self.rail_li:
+                add("li", -half_licon, half_licon, first - rules["li.5"], first + span + rules["li.5"])
+            else:
+                add("li", -half_licon - rules["li.5"], half_licon + rules["li.5"], first, first + span)
         elif char == "o":
             # the poly pad lies along its poly, the li1 pad along the row
             wide, narrow = half_licon + rules["licon.8a"], half_licon + rules["licon.8"]
@@ -387,7 +405,7 @@ class Layout:
             add("li", -reach, reach, -half_licon, half_licon)
         elif char == "g":
             width = self.poly_width(row, column)
-            add("poly", -width // 2, width // 2, -rules["poly.1a"] // 2, rules["poly.1a"] // 2)
+            add("poly", -width // 2, width // 2, -rules["poly.1a"] // 2, rules["poly.1a"] // 2, gates=self.gate_beside(row, column))
 
         back = BACK_LAYERS.get(above, {"li": "hv"} if above in self.stick.pins else {})
         half_li, half_m1 = rules["li.1"] // 2, rules["m1.1"] // 2
@@ -475,7 +493,7 @@ class Layout:
         return found
 
     def place_rows(self):
-        rules, template = self.rules, self.rules.template
+        template = self.rules.template
         y = {}
         for index, row in enumerate(self.rails):
             y[row] = (len(self.rails) - 1 - index) * nm(template["row_height"])
@@ -527,7 +545,7 @@ class Layout:
                     least = max(least, well + rules["difftap.8"] - shape.y0)
                 if shape.layer in EDGE_LAYERS:
                     least = max(least, margin(rules, shape.layer) - shape.y0)
-            frame[row] = least
+            frame[row] = self.clear_npc_band(least, cached[row], self.npc_top(any(shape.layer == "diff" and shape.kind == "p" for line in order for shape in cached[line])))
             for shape in cached[row]:
                 if shape.layer == "diff" and shape.kind == "n" and least + shape.y1 > well - rules["difftap.9"]:
                     self.fail("base", row, 0, f"n diffusion of this row cannot stay {rules.values['difftap.9']:g} um below the n-well")
@@ -587,10 +605,7 @@ class Layout:
             thick = min(shape.x1 - shape.x0 for shape in ends)
             half, x = snap_down(thick / 2), self.x[column]
             shape = Shape(layer, x - half, x - half + thick, self.y[below], self.y[row], net=self.net(layer, row, column), where=(row, column))
-            gates = [(one, self.y[row] if one in upper else self.y[below]) for one in ends if one.gate]
-            if len(gates) == 1:
-                owner, at = gates[0]
-                shape.gate = (owner.gate[0], owner.gate[1] + at, owner.gate[2] + at)
+            shape.gates = tuple(dict.fromkeys(gate for one in ends for gate in one.gates))
             found.append(shape)
         return found
 
@@ -599,15 +614,12 @@ class Layout:
         for row in range(self.nrows):
             if row in self.rails:
                 found += self.rail_shapes(row, self.y[row])
-                continue
             for column in range(self.ncols):
                 for shape in self.shapes[row, column]:
-                    placed = shape.moved(self.x[column], self.y[row])
-                    if placed.gate:
-                        placed.gate = (shape.gate[0], shape.gate[1] + self.y[row], shape.gate[2] + self.y[row])
-                    found.append(placed)
-            for column in range(self.ncols - 1):
-                found += self.horizontal_wires(row, column, self.y[row])
+                    found.append(shape.moved(self.x[column], self.y[row]))
+            if row not in self.rails:
+                for column in range(self.ncols - 1):
+                    found += self.horizontal_wires(row, column, self.y[row])
         for row in range(self.nrows - 1):
             for column in range(self.ncols):
                 found += self.vertical_wires(row, column)
@@ -616,27 +628,145 @@ class Layout:
     def check(self):
         """Every spacing of the table holds between the placed shapes."""
         rules, shapes = self.rules, sorted(self.final, key=lambda shape: shape.x0)
-        reach = max(rules["licon.15"] * 2 + rules["npc.2"], rules["difftap.3"])
+        reach = max([rules[name] for name in ("difftap.3", "poly.2", "licon.14", "li.3", "ct.2", "m1.2")] + [rules["licon.9"] + rules["psdm.5a"]])
         for index, one in enumerate(shapes):
             for other in shapes[index + 1:]:
                 if other.x0 > one.x1 + reach:
                     break
-                space = spacing(rules, one, other)
-                if space is None:
+                found = spacing_rule(rules, one, other)
+                if found is None:
                     continue
+                space, rule = found
                 across, up = gap(one, other)
                 if across < space and up < space:
                     place = one.where or other.where
                     plane = "back" if one.layer in ("li", "met1", "mcon") else "base"
                     if place:
-                        self.fail(plane, place[0], place[1], f"{one.layer} and {other.layer} lie {max(across, up) / 1000:g} um apart, closer than {space / 1000:g} um")
-                    raise StickError(self.stick.path, 1, 1, f"{one.layer} and {other.layer} near the rails lie too close")
+                        self.fail(plane, place[0], place[1], f"{one.layer} and {other.layer} lie {max(across, up) / 1000:g} um apart, closer than {space / 1000:g} um ({rule})")
+                    raise StickError(self.stick.path, 1, 1, f"{one.layer} and {other.layer} near the rails lie too close ({rule})")
+        self.check_notches()
+        self.check_source_drain_extension()
+        self.check_npc_band()
         well_low, well_high = self.well_band()
         for shape in self.final:
             if shape.layer == "diff" and shape.kind == "p" and (shape.y0 < well_low + rules["difftap.8"] or shape.y1 > well_high - rules["difftap.8"]):
                 self.fail("base", *shape.where, "p diffusion outside the n-well's enclosure")
             if shape.layer == "diff" and shape.kind == "n" and shape.y1 > well_low - rules["difftap.9"] and shape.y0 < well_high + rules["difftap.9"]:
                 self.fail("base", *shape.where, "n diffusion too close to the n-well")
+
+    def check_notches(self):
+        """No gap inside one layer, of one net or two, narrower than the layer's spacing.
+
+        The pairwise check skips shapes of one net, yet the kit's spacing rules
+        hold between any two edges that face each other across empty space.
+        """
+        limits = {"diff": ("difftap.3", self.rules["difftap.3"]), "poly": ("poly.2", self.rules["poly.2"]),
+                  "li": ("li.3", self.rules["li.3"]), "met1": ("m1.2", self.rules["m1.2"])}
+        for layer, (rule, space) in limits.items():
+            shapes = [shape for shape in self.final if shape.layer == layer and shape.x1 > shape.x0 and shape.y1 > shape.y0]
+            if not shapes:
+                continue
+            left, bottom = min(shape.x0 for shape in shapes), min(shape.y0 for shape in shapes)
+            plane = np.zeros(((max(shape.y1 for shape in shapes) - bottom) // GRID, (max(shape.x1 for shape in shapes) - left) // GRID), dtype=bool)
+            for shape in shapes:
+                plane[(shape.y0 - bottom) // GRID:(shape.y1 - bottom) // GRID, (shape.x0 - left) // GRID:(shape.x1 - left) // GRID] = True
+            for transposed, grid in ((False, plane), (True, plane.T)):
+                edges = np.diff(grid.astype(np.int8), axis=1)
+                for line in range(grid.shape[0]):
+                    ends, starts = np.flatnonzero(edges[line] == -1), np.flatnonzero(edges[line] == 1)
+                    for end in ends:
+                        later = starts[starts > end]
+                        if later.size and (later[0] - end) * GRID < space:
+                            x, y = (line, end + 1) if transposed else (end + 1, line)
+                            self.fail_near(layer, left + x * GRID, bottom + y * GRID, f"{layer} has a gap of {(later[0] - end) * GRID / 1000:g} um, narrower than {space / 1000:g} um ({rule})")
+
+    def check_source_drain_extension(self):
+        """Diffusion of a gate's full width reaches poly.7 beyond it on both sides."""
+        reach = self.rules["poly.7"]
+        gates = [shape for shape in self.final if shape.channel]
+        diffusion = [shape for shape in self.final if shape.layer == "diff" and shape.x1 > shape.x0 and shape.y1 > shape.y0]
+        left, bottom = min(shape.x0 for shape in diffusion) - reach, min(shape.y0 for shape in diffusion)
+        width = (max(shape.x1 for shape in diffusion) + reach - left) // GRID
+        height = (max(shape.y1 for shape in diffusion) - bottom) // GRID
+        covered, channel = np.zeros((height, width), dtype=bool), np.zeros((height, width), dtype=bool)
+
+        def paint(plane, shape):
+            plane[(shape.y0 - bottom) // GRID:(shape.y1 - bottom) // GRID, (shape.x0 - left) // GRID:(shape.x1 - left) // GRID] = True
+
+        for shape in diffusion:
+            paint(covered, shape)
+        for shape in gates:
+            paint(channel, shape)
+        for shape in gates:
+            rows = slice((shape.y0 - bottom) // GRID, (shape.y1 - bottom) // GRID)
+            for start, step in (((shape.x1 - left) // GRID, 1), ((shape.x0 - left) // GRID - 1, -1)):
+                extent, column = 0, start
+                while extent < reach and covered[rows, column].all() and not channel[rows, column].any():
+                    extent, column = extent + GRID, column + step
+                if extent < reach:
+                    letter = self.base[shape.where[0]][shape.where[1]]
+                    self.fail("base", *shape.where, f"diffusion of the full finger reaches {extent / 1000:g} um beyond a gate of '{letter}', less than poly.7 ({reach / 1000:g} um)")
+
+    def npc_top(self, holds_p):
+        """Top of the npc band above VGND; a band with no p diffusion takes it up to its poly contact margin."""
+        if holds_p:
+            return nm(self.rules.template["npc"][1])
+        return nm(self.rules.template["row_height"]) - margin(self.rules, "licon_p")
+
+    def clear_npc_band(self, least, shapes, top):
+        """Least height at which the row's poly contacts merge with the npc band or keep npc.2 from it."""
+        cuts = [shape for shape in shapes if shape.layer == "licon_p"]
+        if not cuts:
+            return least
+        grow, space = self.rules["licon.15"], self.rules["npc.2"]
+        low, high = min(cut.y0 for cut in cuts) - grow, max(cut.y1 for cut in cuts) + grow
+        bottom = nm(self.rules.template["npc"][0])
+        if 0 < bottom - (least + high) < space:
+            return bottom - high
+        if 0 < least + low - top < space:
+            return top + space - low
+        return least
+
+    def npc_bands(self):
+        """The template's npc band of each row, in the cell's own y."""
+        low = nm(self.rules.template["npc"][0])
+        pitch, bands = nm(self.rules.template["row_height"]), []
+        for index in range(self.stick.height):
+            origin, sign = ((index + 1) * pitch, -1) if index % 2 else (index * pitch, 1)
+            holds_p = any(shape.layer == "diff" and shape.kind == "p" and index * pitch < (shape.y0 + shape.y1) / 2 < (index + 1) * pitch
+                          for shape in self.final)
+            bands.append(tuple(sorted((origin + sign * low, origin + sign * self.npc_top(holds_p)))))
+        return bands
+
+    def check_npc_band(self):
+        """The npc that Magic draws round poly licons merges with the band or keeps npc.2 from it.
+
+        Magic bridges the npc of two poly licons closer than npc.2 with a step that
+        may come within npc.2 of the band, so a group of bridged licons merges with
+        the band only if each of them reaches it.
+        """
+        grow, space = self.rules["licon.15"], self.rules["npc.2"]
+        cuts = [shape for shape in self.final if shape.layer == "licon_p"]
+        squares = [(cut.x0 - grow, cut.x1 + grow, cut.y0 - grow, cut.y1 + grow) for cut in cuts]
+        groups = Pieces()
+        for one in range(len(cuts)):
+            for other in range(one + 1, len(cuts)):
+                a, b = squares[one], squares[other]
+                if max(b[0] - a[1], a[0] - b[1]) < space and max(b[2] - a[3], a[2] - b[3]) < space:
+                    groups.join(one, other)
+        for bottom, top in self.npc_bands():
+            apart = [max(bottom - square[3], square[2] - top) for square in squares]
+            for index, cut in enumerate(cuts):
+                group = [other for other in range(len(cuts)) if groups.find(other) == groups.find(index)]
+                if any(apart[other] <= 0 for other in group) and apart[index] > 0:
+                    self.fail("base", *cut.where, f"the npc of this poly contact lies {apart[index] / 1000:g} um from the npc band and is bridged to npc that reaches it, so it must reach the band itself")
+                if 0 < apart[index] < space:
+                    self.fail("base", *cut.where, f"the npc of this poly contact lies {apart[index] / 1000:g} um from the npc band, closer than npc.2 ({space / 1000:g} um)")
+
+    def fail_near(self, layer, x, y, message):
+        nearest = min((shape for shape in self.final if shape.layer == layer and shape.where),
+                      key=lambda shape: max(shape.x0 - x, x - shape.x1, 0) + max(shape.y0 - y, y - shape.y1, 0))
+        self.fail("back" if layer in ("li", "met1") else "base", nearest.where[0], nearest.where[1], message)
 
     def well_band(self):
         template = self.rules.template

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .layout import GRID, nm
+from ..grid import GRID, nm
 
 UNIT = 5  # nm per Magic unit at magscale 1 2
 MARGIN = 400
@@ -44,7 +44,7 @@ class Canvas:
 
 def planes(layout):
     canvas = Canvas(layout.width, layout.height)
-    drawn = {name: canvas.empty() for name in ("ndiff", "pdiff", "poly", "licon_n", "licon_p_diff", "licon_poly", "li", "mcon", "met1")}
+    drawn = {name: canvas.empty() for name in ("ndiff", "pdiff", "poly", "licon_poly", "li", "mcon", "met1")}
     for shape in layout.final:
         if shape.x1 <= shape.x0 or shape.y1 <= shape.y0:
             continue
@@ -92,7 +92,7 @@ def write(layout, command):
     width, height = layout.width, layout.height
     canvas, types = planes(layout)
     well_low, well_high = layout.well_band()
-    side, top = nm(template["nwell_side"]), nm(template["nwell_top"])
+    side = nm(template["nwell_side"])
     boxes = {name: canvas.boxes(plane) for name, plane in types.items()}
     boxes["nwell"] = [(-side, well_low, width + side, well_high)]
     half_li = nm(template["rail_li"]) // 2
@@ -141,9 +141,9 @@ def write(layout, command):
 
 
 def mask_hints(layout):
-    """Implant bands across the whole cell, as the kit's cells have, so that neighbours abut."""
+    """Implant and npc bands across the whole cell, as the kit's cells have, so that neighbours abut."""
     template, width, pitch = layout.rules.template, layout.width, nm(layout.rules.template["row_height"])
-    hints = {"NSDM": [], "PSDM": [], "HVTP": []}
+    hints = {"NSDM": [], "PSDM": [], "HVTP": [], "NPC": []}
     rows = layout.stick.height
     for index in range(rows):
         flipped = index % 2 == 1
@@ -158,6 +158,7 @@ def mask_hints(layout):
         hints["NSDM"].append(band(nm(nsdm[0]), nm(nsdm[1])))
         hints["PSDM"].append(band(nm(psdm[0]), pitch + nm(psdm[1]) if index == rows - 1 and not flipped else pitch))
         hints["HVTP"].append(band(nm(hvtp[0]), pitch + nm(hvtp[1])))
+    hints["NPC"] = [(0, low, width, high) for low, high in layout.npc_bands()]
     return [f"string MASKHINTS_{name} " + " ".join(" ".join(str(units(value)) for value in box) for box in merge(boxes))
             for name, boxes in hints.items()]
 

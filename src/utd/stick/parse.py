@@ -4,7 +4,6 @@
 
 import ast
 import dataclasses
-import math
 import operator
 import re
 from pathlib import Path
@@ -231,7 +230,3 @@ def grid(entries, path, plane, devices, pins):
         places.append(place)
     return Plane(rows, places)
 
-
-def fingers_width(device, count):
-    """Finger width in nm on the 5 nm grid, rounded down."""
-    return int(math.floor(device.width * 1000 / count / 5 + 1e-9)) * 5
