@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# utd_and2_tw_1.py: twin-transistor footed domino and2
+# ----------------------------------------------------------------------------
+import hdl21 as h
+
+from utd.schematic.devices import nfet, pfet
+
+
+# utd.schematic.export builds every cell through its cell() function
+def cell(W0=0.42, k=1.25, twin_w=0.42, keeper_l=1.0, pullup_w=3.0) -> h.Module:
+    @h.module
+    class utd_and2_tw_1:
+        CLK  = h.Input()
+        A    = h.Input()
+        B    = h.Input()
+        Z    = h.Output()
+        VPWR = h.Inout()
+        VGND = h.Inout()
+        VPB  = h.Inout()
+        VNB  = h.Inout()
+
+        # dynamic node, node between A and B, foot drain
+        X  = h.Signal()
+        N1 = h.Signal()
+        F  = h.Signal()
+
+        # precharge and keeper
+        precharge = pfet(0.42, 0.15)(d=X, g=CLK, s=VPWR, b=VPB)
+        keeper    = pfet(0.42, keeper_l)(d=X, g=Z, s=VPWR, b=VPB)
+
+        # output inverter
+        pullup    = pfet(pullup_w, 0.15)(d=Z, g=X, s=VPWR, b=VPB)
+        pulldown  = nfet(0.42, 0.15)(d=Z, g=X, s=VGND, b=VNB)
+
+        # evaluate stack: A above B above the foot
+        input_a   = nfet(W0 * k, 0.15)(d=X, g=A, s=N1, b=VNB)
+        input_b   = nfet(W0 * k, 0.15)(d=N1, g=B, s=F, b=VNB)
+        foot      = nfet(W0 * k, 0.15)(d=F, g=CLK, s=VGND, b=VNB)
+
+        # twins, gated by X, from each input to its device's source
+        twin_a    = nfet(twin_w, 0.15)(d=A, g=X, s=N1, b=VNB)
+        twin_b    = nfet(twin_w, 0.15)(d=B, g=X, s=F, b=VNB)
+
+    return utd_and2_tw_1
