@@ -5,21 +5,33 @@ Design review
 1. Scope
 ========
 
-This document holds the findings of the design review of the plan and the cases
-of the second review of the plan. Each row gives the failing case, the fix that
-was adopted or the reason for none, and the check or test that covers it.
+This document holds the findings of the design review of the plan (sections 2
+and 4), the cases of the second review of the plan (section 3) and the findings
+of the review of the project's changes (section 5). Each row gives the failing
+case, the fix that was adopted or the reason for none, and the check, test or
+run that covers it.
 
-The library is built so far up to layout. The template, the stick converter and
-the cells utd_dbuf_cv_1 and utd_dbuf_tw_1 exist, with the CDL view exported from
-Hdl21 and the LEF written by Magic with FIXED_BBOX. Sign-off's lock, drc,
-abutment, lvs, pex, lef, original and rebuilt checks are run on both cells.
-utd_dbuf_tw_1 has its twin drawn at 0.42 / 0.15 um and cross-coupled, with its
-gate on X, its drain on A and its source on the foot node F. Its output pull-up is
-3.0 um wide in four fingers of 0.75 um, its keeper is 0.42 / 1.0 um and its input
-and foot are k = 1.25 times the base width of 0.42 um.
+The library is built so far through layout, LEF and extraction. The template,
+the stick converter and the eight central cells (the dbuf, and2, ao21 and maj3
+pairs) exist, with the CDL view exported from Hdl21 and the LEF written by Magic
+with FIXED_BBOX. Sign-off's lock, drc, abutment, lvs, pex, lef, original and
+rebuilt checks are run on all eight. Every twin is drawn at 0.42 / 0.15 um and
+cross-coupled, with its gate on X, its drain on its input and its source on that
+input device's source node. Every output pull-up is 3.0 um wide in three fingers
+of 1.0 um, every keeper is 0.42 / 1.0 um, and the inputs and feet of the twin
+cells are k = 1.25 times the base width of 0.42 um.
 
-Where the part that covers a finding is not built yet, the table names the step
-that will build it. Every figure quoted is pre-layout.
+Liberty, Verilog, the noise and margin benches, the chain bench, the sizing
+study, ``make corners`` and the routed block are not built. A row that names one
+of them as its cover is not covered yet. Where the part that covers a finding
+is not built yet, the table names that part of the plan, and section 4 also
+names its step in the plan's order of work (section 14 of 'utd_sc:
+twin-transistor domino cells for sky130A').
+
+Figures are pre-layout ngspice results with the kit's combined models unless
+the text says extracted. Those of sections 3 and 5 come from the decks and scripts in
+benches/review, and those of sections 2 and 4 are the ones the design review of
+the plan reports.
 
 2. Findings of the design review
 ================================
@@ -155,8 +167,8 @@ changed to match each fix.
      - Minor
      - The converter folds a device drawn at N gates into N fingers of width
        W / N.
-     - tests/test_stick.py, and sign-off's lvs, which merges the four pull-up
-       fingers of both cells.
+     - tests/test_stick.py, and sign-off's lvs, which merges the three pull-up
+       fingers of every cell.
 
 3. Cases of the second review
 =============================
@@ -254,6 +266,107 @@ The six cases and their dispositions are listed below.
        generator and a check of the final netlist, when the block is built.
        Pending.
 
+4. Review of the changed plan
+=============================
+
+The plan was changed after the first cells were measured. W0 became a variable
+of the sizing study, the converter was to reach the kit's finger heights, the
+sizing study moved ahead of the rest of the core and the block's flow settings
+were written out. The design review of the plan ('Design review of the utd_sc
+plan', section 'Review of the changed plan') then reported findings 14 to 18,
+and the plan was changed to match each fix. The shared-foot figures of finding
+15 were also found by the review of the project's changes (R1 in section 5) with
+the scripts in benches/review/changes. The other figures of this section were
+not run in this project.
+
+Nothing of findings 14, 16, 17 and 18 is built yet. The fix of finding 15 is
+drawn: utd_ao21_tw_1 has two feet and utd_maj3_tw_1 one foot per series pair,
+and sign-off's lvs matches both against their Hdl21 schematics, feet included.
+The rows that measure its margin are not built.
+
+The five findings are listed below. Steps are those of the plan's order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The and2 seed quoted its strong input, and ss is not always the worst
+       corner. At W0 = 0.65 um and k = 1.25 the and2 twin is +230 mV above its
+       partner at tt with A noisy, but +54, +30 and +17 mV at tt, ss and fs
+       with B noisy, whose twin ends on the foot node. At W0 = 0.55 um it is
+       +39 mV at ss and +21 mV at fs. k of 1.5 or more fails the 5 mV row at
+       ss for every W0.
+     - Serious
+     - The seeds quote the weakest input. The sizing study keeps only points
+       that meet the threshold row at all five corners with 20 mV to spare,
+       and k runs from 1.0 to 1.5.
+     - The sizing study's five-corner runs (step 5) and the locked fs rows of
+       ``make corners`` (step 8). Not built. The seed figures of the plan
+       (section 9) now quote the weakest input.
+   * - 15
+     - In parallel branches with one shared foot the twin does almost nothing.
+       In or2 at W0 = 0.42 um and k = 1.25, with B noisy and A low, A's twin
+       (gate on X, drain on A at 0 V) pins F to ground, so B's twin cannot lift
+       it. The twin is +32, -4 and -9 mV above its partner at tt, ss and fs,
+       against the locked 5 mV. The B1 branch of ao21 behaves alike. With a
+       foot per branch the or2 twin is +97, +40 and +42 mV above.
+     - Serious
+     - A twin cell gives every parallel branch its own foot (or2 and ao21 two,
+       maj3 one per series pair). The partners keep one shared foot.
+     - Sign-off's lvs of utd_ao21_tw_1 and utd_maj3_tw_1 against their Hdl21
+       schematics, which checks the feet (passes). utd_or2_tw_1 is drawn
+       with two feet in step 6. The DC threshold rows of the ao21 and maj3
+       pairs at tt and ss, which measure the margin, come with the noise and
+       margin benches (step 4), and those at five corners with ``make
+       corners`` (step 8). Not built.
+   * - 16
+     - The DC threshold sweep can land on a false operating point that its
+       guard misses. For the and2 twin at W0 = 0.65 um, k = 1.75, ff and B
+       noisy, the ``.dc`` solution jumps at 2 mV from X = 1.95 V and Z = 0 to
+       X = 0.87 V and Z = 1.30 V and stays there. X never rises, so the guard
+       against a rise of X is silent and a threshold of 2 mV would be
+       reported.
+     - Serious
+     - A sweep in which X does not pass from above 0.9 VDD to below 0.1 VDD at
+       the crossing is an error. Every threshold is confirmed by two
+       transients after a real precharge, 10 mV below (X must hold) and 10 mV
+       above (X must discharge).
+     - Unit tests of the threshold code with a planted jump, and the
+       confirmation transients in every threshold bench, both with the noise
+       and margin benches (step 4). Not built.
+   * - 17
+     - The flow's resizer can swap a twin for its partner, or CLK for A,
+       before dont_touch is set. The floorplan step of
+       OpenROAD-flow-scripts runs repair_timing (unbuffer, sizeup, swap) right
+       after initialize_floorplan, before the power grid. utd_dbuf_cv_1 and
+       utd_dbuf_tw_1 have the same function and pins, and CLK and A commute,
+       so one failing path can turn a twin into its partner or put the data on
+       the clock pin. A check of fanout and inserted buffers alone passes both.
+     - Serious
+     - Every utd cell is in DONT_USE_CELLS, the floorplan step's repair is kept
+       off utd instances, and every utd instance is dont_touch from global
+       placement on. A final check compares every utd instance's cell and
+       pin-to-net map with the generated netlist.
+     - The block's netlist check, tested with planted substitutions and pin
+       swaps, in the routed block (step 3). Not built.
+   * - 18
+     - The fanout limit was to be counted in inputs, but twin inputs draw
+       different currents. At 0.5 V and tt a dbuf input draws 88 uA, the
+       bottom input of an and2 at W0 = 0.65 um and k = 1.25 draws 108 uA, an
+       or2 input 113 uA and any input at k = 2 120 uA.
+     - Minor
+     - Each twin input's Liberty fanout_load is its current in units of the
+       lightest, max_fanout is the driver's limit in the same units, and the
+       chain bench loads the driver with the heaviest twin input.
+     - fanout_load and max_fanout in Liberty (step 2), the chain bench
+       (step 4) and the block's netlist check (step 3). Not built.
+
 5. Review of the project's changes
 ==================================
 
@@ -312,8 +425,11 @@ findings are listed below.
        Against three 1.0 um fingers the four fingers lose 0.2 % of drive
        current at tt and 2.2 % at ss, and add 0.5 ps of delay at ss.
      - Minor
-     - The README states the converter's reason. The layout is kept.
-     - README, section 4.
+     - The converter now encloses the li1 of a signal contact at its sides, as
+       the kit's cells do, and every cell draws its pull-up as three 1.0 um
+       fingers.
+     - tests/test_reach.py (side enclosure and the tallest fingers) and
+       sign-off's lvs of the eight central cells.
    * - R4
      - signoff/pending understated what the drawn dbuf stick converts: k up to
        1.3125 (k = 1.375 is 0.015 um short of the row) and keeper lengths up
@@ -321,8 +437,11 @@ findings are listed below.
        converter found that keeper lengths of 0.15 and 0.5 um fail too (the
        row is 0.125 um short), and twin widths above 0.55 um.
      - Minor
-     - The pending row of the sizing study gives these limits.
-     - signoff/pending.
+     - The redrawn central sticks convert over k 1.0 to 1.5 and twin_w 0.42 to
+       0.65 um at W0 = 0.42 um, and W0 = 0.65 um at k = 1.0. Section 12 of
+       doc/stick_format.rst lists what each converts over, and the pending row
+       of the sizing study names the sweep points that still need variants.
+     - tests/test_ranges.py, doc/stick_format.rst and signoff/pending.
 
 The reviewer also found that the rule of the first change holds where it was
 tried. A dbuf with A held high through precharge keeps X at VDD with 5 nA or

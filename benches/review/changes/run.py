@@ -1,17 +1,21 @@
 """review2 helper: write a deck, run ngspice -b, return measures."""
 import subprocess, re, os, sys
 from concurrent.futures import ThreadPoolExecutor
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = {"tt": (1.80, 25), "ss": (1.60, 100), "ff": (1.95, -40), "sf": (1.80, 25), "fs": (1.80, 25)}
-INC = ".include utd_dbuf_tw_1.cdl\n.include utd_dbuf_cv_1.cdl\n.include cells_extra.cdl\n.include ext_dbuf_tw_1.spice\n.include ext_dbuf_cv_1.spice\n"
+
+# the deck head is shared with the plan cases
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "plan"))
+import deckhead
+
+CORNERS = {**deckhead.CORNERS, **deckhead.MORE_CORNERS}
+INCLUDES = ("utd_dbuf_tw_1.cdl", "utd_dbuf_cv_1.cdl", "cells_extra.cdl", "ext_dbuf_tw_1.spice", "ext_dbuf_cv_1.spice")
 
 def deck(name, corner, body, control, temp=None):
-    vdd, t = CORNERS[corner]
-    if temp is not None: t = temp
-    txt = f"* {name} {corner}\n.lib {LIB} {corner}\n{INC}.param vdd={vdd}\n.temp {t}\n.option method=gear\nVDD VPWR 0 {vdd}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
     fn = f"decks/{name}_{corner}.sp"
+    generator = f"{os.path.basename(sys.argv[0])} through run.py"
+    lines = deckhead.head(os.path.basename(fn), f"{name} at {corner}", corner, generator, INCLUDES, temp)
+    lines += [f"VDD VPWR 0 {CORNERS[corner][0]}", body, ".control", "set num_threads=1", control, ".endc", ".end", ""]
     os.makedirs("decks", exist_ok=True)
-    open(fn, "w").write(txt)
+    open(fn, "w").write("\n".join(lines))
     return fn
 
 def run(fn):

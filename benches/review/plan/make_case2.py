@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# make_case2.py  writes the chain decks for case 2
+# make_case2.py  writes the chain and probe decks for case 2
 # ------------------------------------------------------------------
 from deckhead import CORNERS, head
 
@@ -39,4 +39,27 @@ for corner, (vdd, temp) in CORNERS.items():
     lines += measures
     lines += [".endc", ".end", ""]
     with open(f"case2_{corner}.sp", "w") as deck:
+        deck.write("\n".join(lines))
+
+# waveform probes at tt of the all-4 and mix-3 points
+PROBES = {
+    "all4": ("four evaluating loads", ["HI", "HI", "HI", "HI"],
+             "v(clk) v(xd.x) v(d) v(xl1.x) v(xl1.n1) v(xl1.f) v(z1) i(vp)"),
+    "mix3": ("one evaluating and two idle loads", ["HI", "LO", "LO"],
+             "v(clk) v(d) v(xl1.x) v(xl1.n1) v(xl1.f) v(z1) v(xl2.x) v(xl2.f) v(xl2.n1)"),
+}
+for tag, (title, inputs, signals) in PROBES.items():
+    name = f"case2_probe_{tag}_tt"
+    lines = head(f"{name}.sp", f"waveforms of tt, {title}", "tt", "make_case2.py") + [
+        "Vclk CLK 0 pwl(0 0 1.95n 0 2.05n {vdd} 6.95n {vdd} 7.05n 0 10n 0)",
+        "Vhi  HI  0 {vdd}",
+    ]
+    if "LO" in inputs:
+        lines.append("Vlo  LO  0 0")
+    lines += ["Vp P 0 {vdd}", "Xd CLK HI D P 0 dbuf_tw"]
+    lines += [f"Xl{load} CLK {a} D Z{load} P 0 and2_tw" for load, a in enumerate(inputs, start=1)]
+    lines += [f"C{load} Z{load} 0 2f" for load in range(1, len(inputs) + 1)]
+    lines += [".control", "set num_threads=1", "tran 1p 10n 0 2p",
+              f"wrdata {name}.txt {signals}", ".endc", ".end", ""]
+    with open(f"{name}.sp", "w") as deck:
         deck.write("\n".join(lines))

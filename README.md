@@ -15,33 +15,74 @@ these two sources.
 
 ## 1. Status
 
-The template, the stick converter and the first pair, utd_dbuf_cv_1 and utd_dbuf_tw_1, are
-built through layout, LEF and extraction. Their drawn checks pass in sign-off. Liberty,
-Verilog, the noise and margin benches, the other fourteen cells and the routed block are not
-built yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
+The template, the stick converter and the eight central cells (the dbuf, and2, ao21 and maj3
+pairs) are built through layout, LEF and extraction, and their drawn checks pass in
+sign-off. Liberty, Verilog, the noise and margin benches, the other eight cells of the
+release and the routed block are not built yet. `signoff/pending` lists each of them with
+its reason, and CI prints that list.
 
-The cells built so far are listed below with the sizes their two sources share.
+Every central cell is drawn at the starting sizes below, which its two sources share. Sizes
+are W / L in um, and the sizing study of the plan will set W0, k, the keeper and the pull-up.
 
-| Cell | Sites | Precharge | Keeper | Pull-up | Pull-down | Input, foot | Twin |
-|---|---|---|---|---|---|---|---|
-| utd_dbuf_cv_1 | 11 | 0.42 / 0.15 | 0.42 / 1.0 | 3.0 / 0.15, 4 fingers | 0.42 / 0.15 | 0.42 / 0.15 | none |
-| utd_dbuf_tw_1 | 11 | 0.42 / 0.15 | 0.42 / 1.0 | 3.0 / 0.15, 4 fingers | 0.42 / 0.15 | 0.525 / 0.15 (k = 1.25) | 0.42 / 0.15 |
+| Device | Partner (`cv`) | Twin cell (`tw`) |
+|---|---|---|
+| Precharge | 0.42 / 0.15 | 0.42 / 0.15 |
+| Keeper | 0.42 / 1.0 | 0.42 / 1.0 |
+| Output pull-up | 3.0 / 0.15, three fingers | 3.0 / 0.15, three fingers |
+| Output pull-down | 0.42 / 0.15 | 0.42 / 0.15 |
+| Inputs and feet | W0 = 0.42 / 0.15 | k W0 = 0.525 / 0.15 (k = 1.25) |
+| Twins | none | 0.42 / 0.15, one per input device |
+| Feet | one, shared | one per parallel branch |
 
-Sizes are W / L in um. The sizing study of the plan will set k, the keeper and the pull-up.
-Both cells are 5.06 by 2.72 um, 13.76 um² (the area figure of `signoff run signoff/utd.toml`),
-against 3.75 um² for the kit reference sky130_fd_sc_hd__buf_1. The domino buffers hold six and
-seven devices, nine and ten as drawn with the pull-up's fingers, where buf_1 holds four.
+The widths and areas of the cells are listed below beside their kit counterparts. The areas
+are sign-off's area figures from `signoff run signoff/utd.toml` in the CI run of commit
+COMMIT, and the kit's sizes are those of its LEF.
+
+| Cell | Height | Sites | Area (um²) | Kit counterpart | Kit sites | Kit area (um²) |
+|---|---|---|---|---|---|---|
+| utd_dbuf_cv_1 | 1 | 8 | 10.01 | sky130_fd_sc_hd__buf_1 | 3 | 3.75 |
+| utd_dbuf_tw_1 | 1 | 9 | 11.26 | sky130_fd_sc_hd__buf_1 | 3 | 3.75 |
+| utd_and2_cv_1 | 1 | 8 | 10.01 | sky130_fd_sc_hd__and2_1 | 5 | 6.26 |
+| utd_and2_tw_1 | 1 | 12 | 15.01 | sky130_fd_sc_hd__and2_1 | 5 | 6.26 |
+| utd_ao21_cv_1 | 1 | 10 | 12.51 | sky130_fd_sc_hd__a21o_1 | 6 | 7.51 |
+| utd_ao21_tw_1 | 1 | 16 | 20.02 | sky130_fd_sc_hd__a21o_1 | 6 | 7.51 |
+| utd_maj3_cv_1 | 2 | 8 | 20.02 | sky130_fd_sc_hd__maj3_1 | 8 | 10.01 |
+| utd_maj3_tw_1 | 2 | 16 | 40.04 | sky130_fd_sc_hd__maj3_1 | 8 | 10.01 |
+
+A domino cell holds its precharge, keeper and three-finger pull-up on top of the network, and
+the long keeper alone takes about three sites of the p row. A twin cell adds one twin per
+input device and, in ao21 and maj3, a foot per branch. The n rows of the and2, ao21 and maj3
+twins need three to five separate diffusion runs, because the nodes N1 and the feet join
+three devices each, so those cells are set by their n rows. utd_and2_tw_1 (12 sites) and
+utd_ao21_tw_1 (16 sites) are wider than the 10 sites estimated for them from their row
+lengths, and `signoff/pending` lists both.
 
 ## 2. Commands
 
+The library is built, tested and signed off with the make targets below. Every built file
+lands in `build/`, and `make` with no target is `make all`.
+
 | Command | What it does |
 |---|---|
-| `make` | Builds the library: CDL, Magic layout, GDS, LEF and the extracted netlists (Liberty, Verilog and the block are not built yet) |
-| `make test` | Runs the unit tests, then `make`, then `signoff run signoff/utd.toml`, and prints `signoff/pending` |
+| `make venvs` | Creates `.venv` from `requirements/utd.txt` and `.venv-hdl21` from `requirements/hdl21.txt` with Python 3.11. The other targets call it when needed |
+| `make`, `make all` | Builds the library: CDL, Magic layout, GDS, LEF and the extracted netlists. Liberty, Verilog and the block are not built yet, and their targets (`lib`, `verilog`, `block`) print so |
+| `make cdl` | Exports each cell's Hdl21 module as a CDL netlist (`build/cdl/`) |
+| `make mag` | Converts each cell's stick diagram into a Magic layout (`build/mag/`) |
+| `make gds` | Writes each layout as GDS with Magic (`build/gds/`) |
+| `make lef` | Writes each cell's LEF with Magic (`build/lef/`) |
+| `make extract` | Extracts each layout with `signoff extract signoff/utd.toml`, after `cdl` and `mag` (`build/extracted/`) |
+| `make views` | Builds the CDL, .mag and LEF views and copies them into `views/` |
+| `make unit` | Runs the unit tests of `tests/`, `tests/test_schematic.py` in `.venv-hdl21` and the rest in `.venv` |
+| `make signoff` | Runs `signoff run signoff/utd.toml` on the views already built, with its log in `build/signoff.log`. It builds nothing itself, so `make` comes first |
+| `make test` | Runs `make unit`, `make`, then `make signoff`, and prints `signoff/pending` |
+| `make clean` | Removes `build/` |
 
 `make test` is the test command of this project, and `.ci/run` calls it after installing what
-is missing. `make views` copies the built CDL, .mag and LEF views into `views/`, where they are
-committed. Sign-off compares them with the ones just built.
+is missing. The CDL, .mag and LEF views are committed in `views/`, and sign-off's rebuilt
+check compares them with the ones just built. A cell whose schematic or stick is edited
+therefore needs `make views` and a commit of the changed views along with its sources. The
+same holds for a change of the converter, the rule table or the CDL export that changes a
+built view.
 
 ## 3. Sign-off
 
@@ -60,8 +101,8 @@ The library deviates from the plan and from the kit's rules as listed below.
 |---|---|---|
 | CDL view | The SPICE netlist that Hdl21 7.0 exports, with the kit's subcircuit names and `m` as the only multiplier, serves as the CDL view | Hdl21 7.0 has no CDL netlister |
 | Twin size | Twins are 0.42 / 0.15 um, not the 0.36 um that the kit's rules allow in a standard cell | The combined models have no nfet_01v8 bin below 0.42 um, and Magic extracts a narrower device as special_nfet_01v8 |
-| Pull-up fingers | The 3.0 um pull-up is drawn as four 0.75 um fingers | The converter encloses diffusion licons with li1 at their ends, where the kit's cells enclose them at the sides, so a 1.0 um p finger leaves no room below the VPWR rail. The review of the project's changes measured 2.2 % less drive current at ss and 0.5 ps more delay, pre-layout (doc/design_review.rst, R3) |
-| scipy | 1.17.1 instead of the newest | scipy 1.18 needs Python 3.12, and the package is built for Python 3.11 |
+| Double height | The halves of utd_maj3_cv_1 and utd_maj3_tw_1 are joined only by poly across the middle VPWR rail, so the X node of each crosses once or twice in poly | The converter draws li1 and met1 across the full width of every rail, as the plan's template has them, and only poly can pass under the rail over the shared n-well |
+| npc | The npc band that the converter writes reaches 1.455 um above VGND, and up to 0.235 um below VPWR in a half with no p diffusion, where the kit's cells stop at 1.345 um | A poly contact just above the kit's band would leave an npc.2 gap to it, and Magic's bridges between close contacts can too. The band keeps licon.4 (0.09 um) below the lowest cut a p contact can have |
 
 ## 5. Tools
 
@@ -77,7 +118,7 @@ The tools below come with the machine image. `.ci/run` stops with a message if o
 | Python | 3.11 | the `utd` package (`.venv`) and Hdl21 (`.venv-hdl21`) |
 | sky130A | in `$PDK_ROOT` | models, Magic technology, kit cells for abutment |
 
-The Python packages are pinned in `requirements/utd.txt` (numpy, scipy, pytest) and
+The Python packages are pinned in `requirements/utd.txt` (numpy, pytest) and
 `requirements/hdl21.txt` (hdl21 7.0.0, sky130-hdl21 7.0.0, pytest).
 
 ## 6. CI budget
@@ -114,3 +155,6 @@ The repository is laid out as below.
 | `views/` | generated views, committed |
 | `doc/` | stick format, design review |
 | `tests/` | unit tests, their cases and the fault patches |
+| `benches/review/` | the pre-layout ngspice decks and scripts behind the figures of the design review, run by hand and not by CI |
+| `requirements/` | the pinned Python packages of `.venv` (`utd.txt`) and `.venv-hdl21` (`hdl21.txt`) |
+| `.ci/` | `run`, the CI entry point, which installs missing Debian packages, checks the tools and the kit, and runs `make venvs` and `make test` |

@@ -25,6 +25,9 @@ input's twin into the low input's driver (B held at 67 mV by the inverter at tt)
 and2_tw with A=0 B=1 held through precharge shows the same path between the input
 drivers (B to A, about 81 uA at tt) with X at 1.800 V (case5 decks).
 
+The case 1 decks were written again by make_case1.py, which replaced the committed copies,
+and run with ngspice 45. Every figure of the table above came out the same to the digits shown.
+
 ## 2. Chain with idle loads (case2_tt.sp, case2_ss.sp)
 
 A twin dbuf (A=1) drives B of N and2_tw loads. Load 1 has A=1. "mixed" sets A=0 on
@@ -41,6 +44,10 @@ crossing 0.9 V; "stall" means it never crossed within the 5 ns evaluate.
 With idle loads the driver's VPWR carries 133, 331 and 369 uA at tt (68, 133 and
 223 uA at ss) for N = 2, 3 and 4 until CLK falls. In the tt N=3 stall, load 1 sits
 with X at 1.79 V, N1 at 1.03 V and F at 0.24 V.
+
+A stalled point fails its t09 and th measures, so `run.sh` counts 6 failed measures for
+case2_tt and 2 for case2_ss. A full `sh plan/run.sh` with ngspice 45, after the generators
+moved to one head, gave these counts and the times and driver voltages of the table above.
 
 ## 4. Input falling during evaluate (case4_tt.sp, case4_ss.sp)
 
