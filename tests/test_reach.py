@@ -13,12 +13,14 @@ import pytest
 from utd.stick import StickError, convert
 from utd.stick.layout import Shape, load_rules, spacing
 
-ROOT    = Path(__file__).resolve().parents[1]
-RULES   = ROOT / "tech" / "rules.toml"
-ROW     = ROOT / "tests" / "cases" / "stick" / "utd_stick_row.stick"
-PLAIN   = ROOT / "tests" / "cases" / "stick" / "utd_stick_plain.stick"
-CROSS   = ROOT / "tests" / "cases" / "double" / "dbl_cross.stick"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+ROOT      = Path(__file__).resolve().parents[1]
+RULES     = ROOT / "tech" / "rules.toml"
+ROW       = ROOT / "tests" / "cases" / "stick" / "utd_stick_row.stick"
+PLAIN     = ROOT / "tests" / "cases" / "stick" / "utd_stick_plain.stick"
+CROSS     = ROOT / "tests" / "cases" / "double" / "dbl_cross.stick"
+NOTCH     = ROOT / "tests" / "cases" / "stick" / "utd_stick_notch.stick"
+EXTENSION = ROOT / "tests" / "cases" / "stick" / "utd_stick_extension.stick"
+MAGICRC   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
 
 def base_line(path, index):
@@ -164,25 +166,19 @@ def test_final_check_names_the_rule():
     assert caught.value.message == "li and li lie 0.1 um apart, closer than 0.17 um (li.3)"
 
 
-def test_gap_within_one_net_is_refused():
-    notch = ROOT / "tests" / "cases" / "stick" / "utd_stick_notch.stick"
-    with pytest.raises(StickError) as caught:
-        convert(notch, RULES)
-    assert caught.value.message == "poly has a gap of 0.19 um, narrower than 0.21 um (poly.2)"
-    assert (caught.value.line, caught.value.column) == (base_line(notch, 4), 4)
-
-
-def test_narrowing_beside_a_gate_is_refused():
-    case = ROOT / "tests" / "cases" / "stick" / "utd_stick_extension.stick"
+@pytest.mark.parametrize("case, message, row, column", [
+    (NOTCH, "poly has a gap of 0.19 um, narrower than 0.21 um (poly.2)", 4, 4),
+    (EXTENSION, "diffusion of the full finger reaches 0.205 um beyond a gate of 'T', less than poly.7 (0.25 um)", 4, 16),
+], ids=["notch", "extension"])
+def test_layout_the_kit_refuses(case, message, row, column):
     with pytest.raises(StickError) as caught:
         convert(case, RULES)
-    assert caught.value.message == "diffusion of the full finger reaches 0.205 um beyond a gate of 'T', less than poly.7 (0.25 um)"
-    assert (caught.value.line, caught.value.column) == (base_line(case, 4), 16)
+    assert caught.value.message == message
+    assert (caught.value.line, caught.value.column) == (base_line(case, row), column)
 
 
 def test_narrowing_past_poly_7_converts():
-    case = ROOT / "tests" / "cases" / "stick" / "utd_stick_extension.stick"
-    _, layout, _ = convert(case, RULES, {"t": 0.525})
+    _, layout, _ = convert(EXTENSION, RULES, {"t": 0.525})
     assert len({shape.height for shape in layout.final if shape.layer == "diff"}) == 1
 
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import hdl21 as h
 
-from utd.schematic.devices import nfet, pfet
+from utd.schematic.devices import domino_stage, nfet
 
 
 # utd.schematic.export builds every cell through its cell() function
@@ -25,13 +25,8 @@ def cell(W0=0.42, keeper_l=1.0, pullup_w=3.0) -> h.Module:
         N1 = h.Signal()
         F  = h.Signal()
 
-        # precharge and keeper
-        precharge = pfet(0.42, 0.15)(d=X, g=CLK, s=VPWR, b=VPB)
-        keeper    = pfet(0.42, keeper_l)(d=X, g=Z, s=VPWR, b=VPB)
-
-        # output inverter
-        pullup    = pfet(pullup_w, 0.15)(d=Z, g=X, s=VPWR, b=VPB)
-        pulldown  = nfet(0.42, 0.15)(d=Z, g=X, s=VGND, b=VNB)
+        # precharge, keeper and output inverter
+        precharge, keeper, pullup, pulldown = domino_stage(CLK, X, Z, VPWR, VGND, VPB, VNB, keeper_l, pullup_w)
 
         # evaluate network: branch 1 A1 above A2, branch 2 B1, one shared foot
         input_a1  = nfet(W0, 0.15)(d=X, g=A1, s=N1, b=VNB)

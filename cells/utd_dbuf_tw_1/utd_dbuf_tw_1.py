@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import hdl21 as h
 
-from utd.schematic.devices import nfet, pfet
+from utd.schematic.devices import domino_stage, nfet
 
 
 # utd.schematic.export builds every cell through its cell() function
@@ -22,13 +22,8 @@ def cell(W0=0.42, k=1.25, twin_w=0.42, keeper_l=1.0, pullup_w=3.0) -> h.Module:
         X = h.Signal()
         F = h.Signal()
 
-        # precharge and keeper
-        precharge = pfet(0.42, 0.15)(d=X, g=CLK, s=VPWR, b=VPB)
-        keeper    = pfet(0.42, keeper_l)(d=X, g=Z, s=VPWR, b=VPB)
-
-        # output inverter
-        pullup    = pfet(pullup_w, 0.15)(d=Z, g=X, s=VPWR, b=VPB)
-        pulldown  = nfet(0.42, 0.15)(d=Z, g=X, s=VGND, b=VNB)
+        # precharge, keeper and output inverter
+        precharge, keeper, pullup, pulldown = domino_stage(CLK, X, Z, VPWR, VGND, VPB, VNB, keeper_l, pullup_w)
 
         # evaluate stack
         input     = nfet(W0 * k, 0.15)(d=X, g=A, s=F, b=VNB)
