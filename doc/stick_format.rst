@@ -584,9 +584,10 @@ of one cell therefore need only licon.2, and the pads around them poly.2 where
 their nets differ. Magic does not bridge npc between two cells, so the edge margin
 of a poly licon keeps licon.15 and half of npc.2. A poly licon
 must stay licon.9 (0.11 um) from psdm, which encloses p diffusion by psdm.5a
-(0.125 um), so it stays 0.235 um from p diffusion. Columns at either end
-of a run are also held apart so that diffusion reaches poly.7 (0.25 um) beyond the
-outer gates. The li1 under an mcon encloses it by ct.4, and the met1 pad by the
+(0.125 um), so it stays 0.235 um from p diffusion. Columns are also held apart so
+that the diffusion beside every gate keeps the gate's full width for poly.7
+(0.25 um) on both sides: to the run's end, to the point where the run narrows, and
+between two gates in series. The li1 under an mcon encloses it by ct.4, and the met1 pad by the
 larger of m1.4 and m1.5, grown to the area m1.6.
 
 9. Output and overrides

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from utd.stick import StickError, convert
+from utd.stick import RulesError, StickError, convert
 from utd.stick.layout import Shape, load_rules, spacing
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -166,15 +166,18 @@ def test_final_check_names_the_rule():
     assert caught.value.message == "li and li lie 0.1 um apart, closer than 0.17 um (li.3)"
 
 
-@pytest.mark.parametrize("case, message, row, column", [
-    (NOTCH, "poly has a gap of 0.19 um, narrower than 0.21 um (poly.2)", 4, 4),
-    (EXTENSION, "diffusion of the full finger reaches 0.205 um beyond a gate of 'T', less than poly.7 (0.25 um)", 4, 16),
-], ids=["notch", "extension"])
-def test_layout_the_kit_refuses(case, message, row, column):
+def test_gap_within_one_net_is_refused():
     with pytest.raises(StickError) as caught:
-        convert(case, RULES)
-    assert caught.value.message == message
-    assert (caught.value.line, caught.value.column) == (base_line(case, row), column)
+        convert(NOTCH, RULES)
+    assert caught.value.message == "poly has a gap of 0.19 um, narrower than 0.21 um (poly.2)"
+    assert (caught.value.line, caught.value.column) == (base_line(NOTCH, 4), 4)
+
+
+# the run narrows from T's 0.65 um to G's 0.525 um left of column 3
+def test_narrowing_is_held_poly_7_from_the_wider_gate():
+    _, layout, _ = convert(EXTENSION, RULES)
+    assert layout.base[4] == ["c", "G", "c", "n", "n", "T", "c"]
+    assert layout.x[5] - 75 - layout.x[3] == 250
 
 
 def test_narrowing_past_poly_7_converts():
@@ -240,3 +243,75 @@ def test_npc_apart_from_bridged_npc_passes():
 def test_row_placement_clears_the_npc_band(centre, placed):
     _, layout, _ = convert(ROW, RULES)
     assert layout.clear_npc_band(centre, [licon(0, 0, (4, 0))], 1455) == placed
+
+
+# ----------------------------------------------------------------------------
+# Limits of the final checks, on drawn shapes
+# ----------------------------------------------------------------------------
+
+def poly(x0, x1, y0, y1):
+    return Shape("poly", x0, x1, y0, y1, net=("poly", 0, 0), where=(4, 1))
+
+
+@pytest.mark.parametrize("gap, fails", [(205, True), (210, False)])
+@pytest.mark.parametrize("direction", ["across", "up"])
+def test_notch_limit(gap, fails, direction):
+    _, layout, _ = convert(ROW, RULES)
+    if direction == "across":
+        one, other = poly(0, 150, 0, 600), poly(150 + gap, 300 + gap, 0, 600)
+    else:
+        one, other = poly(0, 600, 0, 150), poly(0, 600, 150 + gap, 300 + gap)
+    layout.final = [one, other]
+    if fails:
+        with pytest.raises(StickError, match=r"poly has a gap of 0\.205 um, narrower than 0\.21 um \(poly\.2\)"):
+            layout.check_notches()
+    else:
+        layout.check_notches()
+
+
+@pytest.mark.parametrize("reach, fails", [(245, True), (250, False)])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_source_drain_extension_limit(reach, fails, side):
+    _, layout, _ = convert(PLAIN, RULES)
+    gate = next(shape for shape in layout.final if shape.channel)
+    height, left, right = gate.y1 - gate.y0, gate.x0 - 250, gate.x1 + 250
+    left, right = (gate.x0 - reach, right) if side == "left" else (left, gate.x1 + reach)
+    layout.final = [gate, Shape("diff", left, right, gate.y0, gate.y1, net=("diff", 0), kind="n", height=height)]
+    if fails:
+        with pytest.raises(StickError, match=r"reaches 0\.245 um beyond a gate of 'S', less than poly\.7 \(0\.25 um\)"):
+            layout.check_source_drain_extension()
+    else:
+        layout.check_source_drain_extension()
+
+
+def test_template_without_npc_band_fails(tmp_path):
+    path = tmp_path / "rules.toml"
+    path.write_text("\n".join(line for line in RULES.read_text().splitlines() if not line.startswith("npc ")) + "\n")
+    with pytest.raises(RulesError, match=r"\[template\] lacks npc and has unknown nothing"):
+        convert(ROW, path)
+
+
+def mirrored(folder, path):
+    """A copy of a stick with every grid row reversed."""
+    lines, inside, out = path.read_text().splitlines(), False, []
+    for line in lines:
+        if line.strip() in ("base", "back"):
+            inside = True
+        elif inside and not line.strip():
+            inside = False
+        elif inside and not line.startswith("#"):
+            line = "  ".join(reversed(line.split()))
+        out.append(line)
+    copy = Path(folder) / path.name
+    copy.write_text("\n".join(out) + "\n")
+    return copy
+
+
+@pytest.mark.parametrize("order", ["as drawn", "mirrored"])
+def test_nearest_finger_in_both_orders(tmp_path, order):
+    path = PLAIN if order == "as drawn" else mirrored(tmp_path, PLAIN)
+    _, layout, _ = convert(path, RULES)
+    row = next(index for index, chars in enumerate(layout.base) if "S" in chars)
+    heights = [next(shape.height for shape in layout.shapes[row, column] if shape.layer == "diff") for column in range(8)]
+    expected = [420, 420, 420, 420, 650, 650, 650, 650]
+    assert heights == (expected if order == "as drawn" else expected[::-1])

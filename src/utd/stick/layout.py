@@ -448,7 +448,7 @@ class Layout:
                             if space is None or one.y0 - space >= other.y1 or other.y0 >= one.y1 + space:
                                 continue
                             least = max(least, x[before] + one.x1 + space - other.x0)
-                least = max(least, self.run_end_reach(row, column, x))
+                least = max(least, self.full_width_reach(row, column, x))
             x.append(least)
         used = max([x[column] + shape.x1 + margin(rules, shape.layer) for (row, column), shapes in self.shapes.items() for shape in shapes], default=0)
         room = self.stick.sites * nm(rules.template["site_width"])
@@ -458,19 +458,52 @@ class Layout:
         shift = snap_down((room - used) / 2)
         return [value + shift for value in x]
 
-    def run_end_reach(self, row, column, x):
-        """Least x that keeps the diffusion at either end of a run poly.7 beyond its gate."""
-        char, devices = self.base[row][column], self.stick.devices
-        if column == 0:
+    def full_width_reach(self, row, column, x):
+        """Least x that keeps the diffusion of every gate's full width poly.7 beyond it.
+
+        Toward the left a gate needs poly.7 of diffusion at its own height before
+        its run narrows, ends or meets the next gate. Toward the right the last
+        point at a gate's height before the run narrows or ends is held as far out.
+        """
+        if (row, column) not in self.runs:
             return 0
-        before = self.base[row][column - 1]
-        if char == "c" and before in devices and (row, column + 1) not in self.runs:
-            reach = max(shape.x1 for shape in self.shapes[row, column] if shape.layer == "diff")
-            return x[column - 1] + nm(devices[before].length) // 2 + self.rules["poly.7"] - reach
-        if char in devices and before == "c" and (row, column - 2) not in self.runs:
-            reach = -min(shape.x0 for shape in self.shapes[row, column - 1] if shape.layer == "diff")
-            return x[column - 1] - reach + self.rules["poly.7"] + nm(devices[char].length) // 2
-        return 0
+        devices, reach, least = self.stick.devices, self.rules["poly.7"], 0
+        run = self.runs[row, column]
+
+        def diff(place):
+            return next(shape for shape in self.shapes[row, place] if shape.layer == "diff")
+
+        def half(place):
+            return nm(devices[self.base[row][place]].length) // 2
+
+        char = self.base[row][column]
+        if char in devices:
+            height = self.heights[row, column]
+            place = column - 1
+            while self.runs.get((row, place)) == run:
+                if self.base[row][place] in devices:
+                    least = max(least, x[place] + half(place) + reach + half(column))
+                    break
+                if diff(place).height < height:
+                    least = max(least, x[place + 1] + diff(place + 1).x0 + reach + half(column))
+                    break
+                place -= 1
+            else:
+                least = max(least, x[place + 1] + diff(place + 1).x0 + reach + half(column))
+            return least
+
+        # this point ends a full-width stretch of each gate to its left
+        following = diff(column + 1).height if self.runs.get((row, column + 1)) == run else 0
+        place, lowest = column - 1, diff(column).height
+        while self.runs.get((row, place)) == run:
+            if self.base[row][place] in devices:
+                height = self.heights[row, place]
+                if height <= lowest and following < height:
+                    least = max(least, x[place] + half(place) + reach - diff(column).x1)
+                break
+            lowest = min(lowest, diff(place).height)
+            place -= 1
+        return least
 
     def row_shapes(self, row):
         """Shapes of a row with its horizontal wires, x placed, y about the row."""
