@@ -35,8 +35,8 @@ are W / L in um, and the sizing study of the plan will set W0, k, the keeper and
 | Feet | one, shared | one per parallel branch |
 
 The widths and areas of the cells are listed below beside their kit counterparts. The areas
-are sign-off's area figures from `signoff run signoff/utd.toml` in the CI run of commit
-COMMIT, and the kit's sizes are those of its LEF.
+are sign-off's area figures from `signoff run signoff/utd.toml` in the timed run of section 6 (a
+fresh clone of commit 3ab0ee5), and the kit's sizes are those of its LEF.
 
 | Cell | Height | Sites | Area (um²) | Kit counterpart | Kit sites | Kit area (um²) |
 |---|---|---|---|---|---|---|
@@ -93,6 +93,10 @@ work goes on. No release is cut while that list holds a row. The specification's
 in `signoff/utd.limits.toml` and `signoff/utd_corners.limits.toml`, which are locked copies
 that `signoff run` compares with the lock.
 
+`signoff/utd.toml` names the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` as the library's tap.
+Sign-off places it beside the single-height cells by default, and beside the double-height
+cells on the library's own `utd_dbl` site, a tap in each half, only when it is named.
+
 ## 4. Deviations from the plan
 
 The library deviates from the plan and from the kit's rules as listed below.
@@ -123,22 +127,23 @@ The Python packages are pinned in `requirements/utd.txt` (numpy, pytest) and
 
 ## 6. CI budget
 
-The CI stages below were timed one by one on a fresh clone of commit b409e5a, on a machine with
+The CI stages below were timed one by one on a fresh clone of commit 3ab0ee5, on a machine with
 8 cores, each make target run under `/usr/bin/time` with an empty HOME. CPU is the user and
 system time of the stage and its children.
 
 | Stage | Make target | CPU (s) | Wall (s) | Plan estimate (CPU min) |
 |---|---|---|---|---|
-| Environments | `make venvs` | 33.4 | 34.4 | 2 |
-| Unit tests | `make unit` | 72.3 | 34.5 | 2 |
-| cdl, mag, gds, lef | `make cdl mag gds lef` | 8.2 | 4.9 | 2 |
-| extract | `make extract` | 3.5 | 1.9 | 2 |
-| Sign-off, no benches yet | `make signoff` | 21.2 | 10.8 | 50 |
-| Total | | 138.6 | 86.5 | 58 |
+| Environments | `make venvs` | 51.3 | 52.9 | 2 |
+| Unit tests | `make unit` | 181.0 | 88.9 | 2 |
+| cdl, mag, gds, lef | `make cdl mag gds lef` | 37.3 | 25.0 | 2 |
+| extract | `make extract` | 11.0 | 2.3 | 2 |
+| Sign-off, no benches yet | `make signoff` | 67.0 | 21.1 | 50 |
+| Total | | 347.6 | 190.2 | 58 |
 
-Liberty, the benches and the block, which the plan budgets at 76 of its 100 CPU minutes, are
-not built yet. On a 2-core machine the stages above would take about 2.3 minutes of wall time
-or less.
+The unit tests take three CPU minutes against the plan's two, because they now convert every
+central stick over its sizing range and read layouts back through Magic. Liberty, the benches
+and the block, which the plan budgets at 76 of its 100 CPU minutes, are not built yet. On a
+2-core machine the stages above would take about three minutes of wall time.
 
 ## 7. Repository
 
