@@ -136,6 +136,22 @@ def gap(one, other):
     return max(other.x0 - one.x1, one.x0 - other.x1), max(other.y0 - one.y1, one.y0 - other.y1)
 
 
+class Raster:
+    """A 5 nm grid round some shapes, with room beside them in x."""
+
+    def __init__(self, shapes, room=0):
+        self.left, self.bottom = min(shape.x0 for shape in shapes) - room, min(shape.y0 for shape in shapes)
+        self.shape = ((max(shape.y1 for shape in shapes) - self.bottom) // GRID,
+                      (max(shape.x1 for shape in shapes) + room - self.left) // GRID)
+
+    def plane(self, shapes):
+        painted = np.zeros(self.shape, dtype=bool)
+        for shape in shapes:
+            painted[(shape.y0 - self.bottom) // GRID:(shape.y1 - self.bottom) // GRID,
+                    (shape.x0 - self.left) // GRID:(shape.x1 - self.left) // GRID] = True
+        return painted
+
+
 # ----------------------------------------------------------------------------
 # Connectivity
 # ----------------------------------------------------------------------------
@@ -699,10 +715,9 @@ class Layout:
             shapes = [shape for shape in self.final if shape.layer == layer and shape.x1 > shape.x0 and shape.y1 > shape.y0]
             if not shapes:
                 continue
-            left, bottom = min(shape.x0 for shape in shapes), min(shape.y0 for shape in shapes)
-            plane = np.zeros(((max(shape.y1 for shape in shapes) - bottom) // GRID, (max(shape.x1 for shape in shapes) - left) // GRID), dtype=bool)
-            for shape in shapes:
-                plane[(shape.y0 - bottom) // GRID:(shape.y1 - bottom) // GRID, (shape.x0 - left) // GRID:(shape.x1 - left) // GRID] = True
+            area = Raster(shapes)
+            plane = area.plane(shapes)
+            left, bottom = area.left, area.bottom
             for transposed, grid in ((False, plane), (True, plane.T)):
                 edges = np.diff(grid.astype(np.int8), axis=1)
                 for line in range(grid.shape[0]):
@@ -718,18 +733,9 @@ class Layout:
         reach = self.rules["poly.7"]
         gates = [shape for shape in self.final if shape.channel]
         diffusion = [shape for shape in self.final if shape.layer == "diff" and shape.x1 > shape.x0 and shape.y1 > shape.y0]
-        left, bottom = min(shape.x0 for shape in diffusion) - reach, min(shape.y0 for shape in diffusion)
-        width = (max(shape.x1 for shape in diffusion) + reach - left) // GRID
-        height = (max(shape.y1 for shape in diffusion) - bottom) // GRID
-        covered, channel = np.zeros((height, width), dtype=bool), np.zeros((height, width), dtype=bool)
-
-        def paint(plane, shape):
-            plane[(shape.y0 - bottom) // GRID:(shape.y1 - bottom) // GRID, (shape.x0 - left) // GRID:(shape.x1 - left) // GRID] = True
-
-        for shape in diffusion:
-            paint(covered, shape)
-        for shape in gates:
-            paint(channel, shape)
+        area = Raster(diffusion, reach)
+        covered, channel = area.plane(diffusion), area.plane(gates)
+        left, bottom = area.left, area.bottom
         for shape in gates:
             rows = slice((shape.y0 - bottom) // GRID, (shape.y1 - bottom) // GRID)
             for start, step in (((shape.x1 - left) // GRID, 1), ((shape.x0 - left) // GRID - 1, -1)):

@@ -143,7 +143,7 @@ def write(layout, command):
 def mask_hints(layout):
     """Implant and npc bands across the whole cell, as the kit's cells have, so that neighbours abut."""
     template, width, pitch = layout.rules.template, layout.width, nm(layout.rules.template["row_height"])
-    hints = {"NSDM": [], "PSDM": [], "HVTP": [], "NPC": []}
+    hints = {"NSDM": [], "PSDM": [], "HVTP": []}
     rows = layout.stick.height
     for index in range(rows):
         flipped = index % 2 == 1
