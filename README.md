@@ -93,6 +93,16 @@ work goes on. No release is cut while that list holds a row. The specification's
 in `signoff/utd.limits.toml` and `signoff/utd_corners.limits.toml`, which are locked copies
 that `signoff run` compares with the lock.
 
+`signoff/utd.toml` adds the corners ff (1.95 V, -40 C), sf and fs (1.80 V, 25 C) to the locked
+tt and ss. They carry no Liberty, so the arcs and liberty checks stay at tt and ss, while the
+logic check and every row that names no corners run at all five. The project's own row
+`drive_maj3_1` (bench `benches/drive_maj3_1.sp`) drives each input of utd_maj3_tw_1 from its own
+utd_dbuf_cv_1 on the same clock, loads Z with the A input of an identical cell and requires Z
+above 0.9 VDD at the end of a 15 ns evaluate for every vector with two or three inputs high. It
+is judged at each corner over 1.6, 1.8 and 1.95 V and -40, 25 and 125 C.
+`drive_maj3_1_mismatch` and `drive_maj3_1_mismatch_sf` repeat it over 30 mismatch samples at
+1.6 V, -40 C, at ss and at sf.
+
 `signoff/utd.toml` names the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` as the library's tap.
 Sign-off places it beside the single-height cells by default, and beside the double-height
 cells on the library's own `utd_dbl` site, a tap in each half, only when it is named.
@@ -106,6 +116,7 @@ The library deviates from the plan and from the kit's rules as listed below.
 | CDL view | The SPICE netlist that Hdl21 7.0 exports, with the kit's subcircuit names and `m` as the only multiplier, serves as the CDL view | Hdl21 7.0 has no CDL netlister |
 | Twin size | Twins are 0.42 / 0.15 um, not the 0.36 um that the kit's rules allow in a standard cell | The combined models have no nfet_01v8 bin below 0.42 um, and Magic extracts a narrower device as special_nfet_01v8 |
 | Double height | The halves of utd_maj3_cv_1 and utd_maj3_tw_1 are joined only by poly across the middle VPWR rail, so the X node of each crosses once or twice in poly | The converter draws li1 and met1 across the full width of every rail, as the plan's template has them, and only poly can pass under the rail over the shared n-well |
+| Corners in CI | CI's sign-off judges the logic check and the rows that name no corners at ff, sf and fs as well as at tt and ss, where the plan leaves the three to `make corners` | The drive rows must hold at every process corner, and a corner applies to every row of its configuration |
 | npc | The npc band that the converter writes reaches 1.455 um above VGND, and up to 0.235 um below VPWR in a half with no p diffusion, where the kit's cells stop at 1.345 um | A poly contact just above the kit's band would leave an npc.2 gap to it, and Magic's bridges between close contacts can too. The band keeps licon.4 (0.09 um) below the lowest cut a p contact can have |
 
 ## 5. Tools
