@@ -6,8 +6,9 @@ Design review
 ========
 
 This document holds the findings of the design review of the plan (sections 2
-and 4), the cases of the second review of the plan (section 3) and the findings
-of the review of the project's changes (section 5). Each row gives the failing
+and 4), the cases of the second review of the plan (section 3), the findings
+of the review of the project's changes (section 5) and those of the review of the
+drive change (section 6). Each row gives the failing
 case, the fix that was adopted or the reason for none, and the check, test or
 run that covers it.
 
@@ -17,7 +18,7 @@ pairs) exist, with the CDL view exported from Hdl21 and the LEF written by Magic
 with FIXED_BBOX. Sign-off's lock, drc, abutment, lvs, pex, lef, original and
 rebuilt checks are run on all eight. Every twin is drawn at 0.42 / 0.15 um and
 cross-coupled, with its gate on X, its drain on its input and its source on that
-input device's source node. Every output pull-up is 3.0 um wide in three fingers
+input device's source node. Every output pull-up is 6.0 um wide in six fingers
 of 1.0 um, every keeper is 0.42 / 1.0 um, and the inputs and feet of the twin
 cells are k = 1.25 times the base width of 0.42 um.
 
@@ -29,7 +30,7 @@ names its step in the plan's order of work (section 14 of 'utd_sc:
 twin-transistor domino cells for sky130A').
 
 Figures are pre-layout ngspice results with the kit's combined models unless
-the text says extracted. Those of sections 3 and 5 come from the decks and scripts in
+the text says extracted. Those of sections 3, 5 and 6 come from the decks and scripts in
 benches/review, and those of sections 2 and 4 are the ones the design review of
 the plan reports.
 
@@ -157,7 +158,7 @@ changed to match each fix.
      - The output pull-up is sized for the twin inputs a cell drives, starting
        at 3.0 um. A chain bench holds each cell's stated fanout at tt and ss,
        and the datasheet states that NLDM capacitance does not model the path.
-     - The 3.0 um pull-up, by sign-off's lvs, tests/test_schematic.py and
+     - The pull-up, 6.0 um since section 6, by sign-off's lvs, tests/test_schematic.py and
        tests/test_stick.py. The chain bench and the delay rows are not built
        (noise and margin benches). Cases 2, 3 and 6 of section 3 extend this
        finding.
@@ -167,7 +168,7 @@ changed to match each fix.
      - Minor
      - The converter folds a device drawn at N gates into N fingers of width
        W / N.
-     - tests/test_stick.py, and sign-off's lvs, which merges the three pull-up
+     - tests/test_stick.py, and sign-off's lvs, which merges the six pull-up
        fingers of every cell.
 
 3. Cases of the second review
@@ -426,7 +427,7 @@ findings are listed below.
        current at tt and 2.2 % at ss, and add 0.5 ps of delay at ss.
      - Minor
      - The converter now encloses the li1 of a signal contact at its sides, as
-       the kit's cells do, and every cell draws its pull-up as three 1.0 um
+       the kit's cells do, and every cell draws its pull-up in 1.0 um
        fingers.
      - tests/test_reach.py (side enclosure and the tallest fingers) and
        sign-off's lvs of the eight central cells.
@@ -451,3 +452,164 @@ margin at k = 1.25 is +40 mV at ss pre-layout (+44 mV extracted, slow ramp), and
 the delay ratio at tt is 1.086 pre-layout and extracted. The keeper holds X at
 VDD at ff, 1.95 V and 125 C. Mismatch, maj3, and3, and4, dbuf_2 and the block
 were not run.
+
+6. Review of the drive change
+=============================
+
+utd_maj3_tw_1 stayed low when each of its inputs came from a utd_dbuf_cv_1 on the
+same clock, at sf, -40 C, and in some mismatch samples at ss, 1.6 V, -40 C. Every
+maj3 input feeds two twins, and with a second input high both reach ground through
+the feet, so the driving pull-up held the input below the level at which the stack
+overcomes the keeper, and X stayed high in a stable state. The project changed the
+plan in three points. Every cell draws its output pull-up as six 1.0 um fingers
+(6.0 um) in place of three (change A). CI's configuration adds the corners ff, sf
+and fs without Liberty (change B). The bench benches/drive_maj3_1.sp and the rows
+drive_maj3_1, drive_maj3_1_mismatch and drive_maj3_1_mismatch_sf of
+signoff/utd.toml hold the maj3 evaluate with driven inputs (change C).
+
+A reviewer with no part in the change hunted for faults in it with pre-layout
+ngspice runs on the committed CDL netlists. Each pull-up was drawn as parallel
+1.0 um fingers, because the kit's ff and sf models of pfet_01v8_hvt are binned by
+width and a single 5.0 um device carries less current at ff, -40 C than a single
+3.0 um one. The scripts and their result files are in benches/review/drive, and
+"f3" and "f6" name three and six fingers. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or disposition
+     - Covered by
+   * - P1
+     - One output cannot hold two maj3 twin inputs when cold. With each
+       utd_dbuf_cv_1 driving its maj3 input and the A input of a second
+       utd_maj3_tw_1, f6 evaluates at tt, 1.8 V, 25 C and at ss, 1.6 V,
+       100 C, but Z stays at 0.03 VDD for AB, AC and BC at sf, -40 C and
+       1.6, 1.8 and 1.95 V (fan2_sweep.sh).
+     - Serious
+     - Every output drives one twin input until the chain bench sets the
+       fanout, and that bench runs at the drive rows' cold crossings as well
+       as at tt and ss. The slice generator duplicates drivers to match.
+     - The chain bench, fanout_load and max_fanout in Liberty and the slice
+       generator. Not built. Pending.
+   * - P2
+     - The drive rows judge Z at the end of a 15 ns evaluate, so a late
+       evaluate passes. At f5, sf, 1.6 V, -40 C, mismatch seed 27 reaches
+       0.9 VDD after 11.44 ns and reads z = 1.000 (drive_var.py). The nominal
+       f6 cell takes 1.94 ns there.
+     - Serious
+     - The bench prints the time to 0.9 VDD of each vector. A bound on it
+       comes with the chain bench and the Liberty min_pulse_width high.
+     - Not built. Pending.
+   * - P3
+     - Change B raises the CPU time of CI's sign-off. The three corners run
+       every row that names no corners, so the threshold, keeper and charge
+       sharing benches, when built, and the logic check run five times
+       instead of twice. The reviewer estimated about 51 CPU minutes more
+       over the plan's 84, against its limit of 100 (budget_dcth.py,
+       budget_load.py).
+     - Serious
+     - The drive rows stay in CI at every corner. The cost of the five
+       corners is measured when the noise benches land, and the corner-free
+       rows move to ``make corners`` if the budget is broken.
+     - The README's CI budget, measured at each landing. Pending.
+   * - P4
+     - The bench as first written voided its run on a broken cell, because
+       the time measures that fail are used by later lines.
+     - Minor
+     - The bench lists them in may_fail, and a vector that never reaches
+       0.9 VDD prints no time.
+     - signoff/utd.toml, which shows the fault on the three-finger cells
+       (drive_maj3_1 misses at sf, -40 C).
+   * - P5
+     - Precharge is slower, because the output pull-down stays 0.42 um. CLK
+       fall to Z at 50 % goes from 184 to 279 ps for utd_dbuf_cv_1 at tt and
+       from 290 to 448 ps at ss. The shortest CLK low phase with inputs from
+       dbuf drivers goes from 200 to 300 ps (dbuf_cv) and from 300 to 400 ps
+       (maj3_tw) at tt (precharge.py).
+     - Minor
+     - Characterised as the low min_pulse_width. A wider output pull-down
+       was not tried.
+     - Sign-off's arcs check of min_pulse_width. Not built. Pending.
+   * - P6
+     - Change A costs speed and energy where the load draws no twin current.
+       Partner CLK-to-Z delay at tt, each into the A input of an identical
+       cell, goes from 103 to 125 ps (dbuf), 134 to 165 ps (and2) and 153 to
+       181 ps (maj3). VPWR energy per cycle at tt goes from 31.1 to 44.6 fJ
+       for utd_dbuf_cv_1 and from 37.5 to 50.8 fJ for utd_maj3_cv_1, and
+       drops from 164.5 to 137.5 fJ for utd_maj3_tw_1, which stalls less on
+       its twin load (delay.py, precharge.py).
+     - Minor
+     - Recorded here. The twin over partner delay ratios at tt improve
+       (dbuf 1.093 to 1.028, and2 1.103 to 1.077, ao21 1.185 to 1.141, maj3
+       1.548 to 1.369).
+     - The delay and energy benches. Not built.
+   * - P7
+     - The plan sweeps the pull-up over 2.0, 3.0 and 4.0 um, and no such
+       point meets the drive rows. f4 leaves Z at 0.027 VDD at sf, 1.6 V,
+       -40 C (drive.py).
+     - Minor
+     - The sizing study sweeps the pull-up around six fingers and keeps the
+       drive rows among its filters.
+     - The sizing study. Not built. Pending.
+
+The reviewer found no fault in the points below. The least DC threshold margin of
+each pair at f6 is +46.3 mV (dbuf), +56.8 mV (and2), +47.4 mV (ao21) and +59.3 mV
+(maj3), all at ss and 0.4 to 5 mV above f3 (dcth.py). The keeper holds X at
+0.9999 VDD or above at ff, 1.95 V, 125 C in all eight cells (keeper.py). The 45
+nominal crossings of the drive bench pass at f6, the slowest at sf, 1.6 V, -40 C
+(1.94 ns). utd_and2_tw_1 and utd_ao21_tw_1 drivers in place of utd_dbuf_cv_1 pass
+there too. Thirty mismatch samples pass at tt and at sf, 1.6 V, -40 C, and twelve
+each with and2 twin drivers and with a second input 2 ns late (drive_var.py). In
+every passing run the load cell also evaluated.
+
+The project's own runs on the extracted cells agree. ``python3 extracted.py`` on
+the netlists of ``make extract`` gives the least DC threshold margins at tt, ss,
+ff, sf and fs below, three fingers beside six. X stays above 0.997 VDD over the
+keeper hold window in all eight cells in both (results_extracted_f3.txt,
+results_extracted_f6.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Pair, f3 / f6 (mV)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - dbuf
+     - +99.2 / +103.2
+     - +43.6 / +46.6
+     - +137.4 / +140.4
+     - +148.8 / +151.0
+     - +47.7 / +52.9
+   * - and2
+     - +122.5 / +124.1
+     - +56.9 / +58.2
+     - +163.7 / +164.8
+     - +175.7 / +177.5
+     - +65.5 / +68.2
+   * - ao21
+     - +102.3 / +104.5
+     - +46.3 / +48.8
+     - +139.5 / +142.5
+     - +151.1 / +152.8
+     - +51.1 / +54.8
+   * - maj3
+     - +126.9 / +127.4
+     - +60.7 / +61.9
+     - +167.5 / +168.5
+     - +180.5 / +180.8
+     - +68.6 / +71.7
+
+Sign-off's drive rows on the extracted six-finger cells pass at all 45 crossings and
+in the 30 samples at ss. Sample 22 of 30 at sf, 1.6 V, -40 C misses (z_min = 0.80).
+There the maj3 under test evaluates, but the loading utd_maj3_tw_1 holds its A input,
+which is the Z under test, at 0.80 VDD and stays high. In a run of 100 samples at
+each of the two corners it was the only miss. drive_maj3_1_mismatch_sf is a listed
+miss on signoff/pending.

@@ -232,25 +232,25 @@ licon.5c (0.06 um) of diffusion above and below it.
 ==========
 
 The file below is ``cells/utd_dbuf_tw_1/utd_dbuf_tw_1.stick`` without its banner,
-the twin footed domino buffer. It is one row high and 9 sites (4.14 um) wide. Its
+the twin footed domino buffer. It is one row high and 11 sites (5.06 um) wide. Its
 parameters carry the names that the cell's Hdl21 module takes (``W0``, ``k``,
 ``twin_w``, ``keeper_l`` and ``pullup_w``), so a variant takes the same overrides
 in both sources::
 
    cell     utd_dbuf_tw_1
    height   1
-   sites    9
+   sites    11
 
    param    W0         0.42
    param    k          1.25
    param    twin_w     0.42
    param    keeper_l   1.0
-   param    pullup_w   3.0
+   param    pullup_w   6.0
 
    #        letter  kit device      width      length
    device   P       pfet_01v8_hvt   0.42       0.15        # precharge
    device   K       pfet_01v8_hvt   0.42       keeper_l    # keeper
-   device   U       pfet_01v8_hvt   pullup_w   0.15        # output pull-up, three fingers
+   device   U       pfet_01v8_hvt   pullup_w   0.15        # output pull-up, six fingers
    device   D       nfet_01v8       0.42       0.15        # output pull-down
    device   F       nfet_01v8       W0*k       0.15        # foot
    device   A       nfet_01v8       W0*k       0.15        # input
@@ -260,36 +260,37 @@ in both sources::
    pin      A       A      input
    pin      Z       Z      output
 
-   # Rows 4 and 5 lie at one height. The keeper and X poly contacts sit in row 4
-   # so that their pads stand upright, because a pad lying along the X strap
-   # leaves a poly.2 notch beside the next pull-up finger. Row 6 keeps the li1 of
-   # row 5, which joins the twin's drain to A, off the vias of the n row.
+   # The keeper's poly crosses row 3 as wide as the keeper is long, so its
+   # contact sits in row 4 beside those of X, CLK and A, where the columns keep
+   # their pads apart. The n points on both sides of the foot node contact in
+   # column 14 hold it equally far from the twin and the foot, so it takes the
+   # wider finger's height.
    base
-   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
-   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
-   c  P  c  K  p  p  c  U  c  U  p  c  p  U  p  c  .  .  .
-   .  g  .  g  .  .  .  g  .  g  .  .  .  g  .  .  .  .  .
-   .  o  .  o  .  .  .  o  .  g  .  .  .  g  .  .  .  .  .
-   .  g  .  .  .  g  g  g  g  g  g  g  g  g  .  .  o  .  .
-   .  g  .  .  .  g  .  .  .  .  .  .  g  .  .  .  g  .  .
-   c  F  c  .  c  D  c  .  .  .  c  n  T  n  c  n  A  c  .
-   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
-   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
+   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
+   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
+   c  U  c  U  c  U  c  U  c  U  p  c  p  U  c  p  P  c  K  p  p  p  c  .
+   .  g  .  g  .  g  .  g  .  g  .  .  .  g  .  .  g  .  g  .  .  .  .  .
+   .  g  .  g  .  o  .  g  .  g  .  .  .  g  .  .  o  .  o  .  .  o  .  .
+   .  g  g  g  g  g  g  g  g  g  g  g  g  g  .  .  g  .  .  .  .  g  .  .
+   .  .  .  g  .  .  .  .  .  .  .  .  g  .  .  .  g  .  .  .  .  g  .  .
+   .  .  c  D  c  .  .  .  .  .  c  n  T  n  c  n  F  c  .  c  n  A  n  c
+   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
+   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
 
-   # The met1 of Z runs on over A and the X drop starts in row 2. Columns are
-   # spaced only against their own row, and this holds the X drop clear of the
-   # li1 of A.
+   # X runs in met1 along row 3 from the via on its contact in row 4 to the drop
+   # in the last column. A runs in met1 along row 5 from the twin's drain. Its via
+   # stands one column left of A's contact to keep its pad clear of the X drop.
    back
-   =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =
-   |  .  .  .  .  .  |  .  .  .  .  |  .  .  .  .  .  .  .
-   |  .  |  m  -  -  +  -  v  -  -  +  -  -  -  v  -  .  m
-   .  .  l  x  v  -  -  m  -  -  -  -  -  -  -  -  -  -  m
-   l  C  .  v  .  .  .  v  .  .  .  .  .  .  .  .  .  .  m
-   .  .  .  l  Z  .  .  .  .  .  l  l  l  l  l  l  A  .  m
-   .  .  .  .  |  .  .  .  .  .  |  .  .  .  .  .  .  .  m
-   |  .  v  -  +  -  +  -  -  -  +  -  -  -  v  .  .  v  m
-   |  .  .  .  .  .  |  .  .  .  .  .  .  .  .  .  .  .  .
-   =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =
+   =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =
+   |  .  .  .  |  .  .  .  |  .  .  .  .  .  |  .  .  .  .  .  .  .  |  .
+   |  .  v  -  +  -  v  -  +  -  -  v  -  -  +  -  -  +  v  .  .  .  |  .
+   .  .  |  .  .  m  -  -  -  -  -  -  -  -  -  -  -  v  +  -  -  -  -  m
+   .  .  |  .  .  v  .  .  .  .  .  .  .  .  .  .  C  .  |  .  l  A  .  m
+   .  .  Z  .  .  .  .  .  .  .  m  -  -  -  -  -  -  -  -  -  v  .  .  m
+   .  .  |  .  .  .  .  .  .  .  m  .  .  .  .  .  .  .  .  .  .  .  .  m
+   .  .  |  .  |  .  .  .  .  .  v  .  .  .  v  -  -  +  -  v  .  .  .  v
+   .  .  .  .  |  .  .  .  .  .  .  .  .  .  .  .  .  |  .  .  .  .  .  .
+   =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =  =
 
 The grid rows map to the cell as listed below, counted from the top. Columns are
 counted from 0 at the left. The heights are those at which the present rule table
@@ -307,59 +308,62 @@ places the rows.
      - VPWR rail.
    * - 1
      - 2.715
-     - li1 straps in columns 0, 6 and 11, which join the VPWR contacts of the P
-       row below to the rail.
+     - li1 straps in columns 0, 4, 8, 14 and 22, which join the VPWR contacts of
+       the P row below to the rail.
    * - 2
      - 1.985
-     - P row. One p run from column 0 to 15 holds the precharge P (column 1),
-       the keeper K (column 3) and the three 1.0 um fingers of the pull-up U
-       (columns 7, 9 and 13). The plain diffusion in columns 4 and 5 lies under
-       the keeper's 1.0 um gate and takes its 0.42 um height. Column 2 is X,
-       columns 8 and 15 are Z. The first met1 track joins the two Z contacts
-       through vias and drops in column 3 to the keeper's gate. Column 18
-       starts the met1 drop of X.
+     - P row. One p run from column 0 to 22 holds the six 1.0 um fingers of the
+       pull-up U (columns 1, 3, 5, 7, 9 and 13), the precharge P (column 16)
+       and the keeper K (column 18). The pull-up's contacts alternate between
+       VPWR (columns 0, 4, 8 and 14) and Z (columns 2, 6 and 11). Column 17 is
+       X and column 22 is VPWR. The plain diffusion in columns 19 to 21 lies
+       under the keeper's 1.0 um gate and takes its 0.42 um height. The plain
+       diffusion in columns 10, 12 and 15 gives the n row columns of its own.
+       The first met1 track joins the three Z contacts through vias and ends in
+       a via over the keeper.
    * - 3
-     - 1.5
-     - The li1 of X leaves the P row in column 2 and reaches a via in column 4.
-       The second met1 track carries X from there to the poly contact in
-       column 7 and on to column 18, crossing the Z drop of column 3.
+     - 1.515
+     - Poly passing down from every gate of the P row. The keeper's poly is
+       1.0 um wide here. The li1 of X leaves its contact in column 17 for a via,
+       and the second met1 track carries X from column 5 to column 23. The li1
+       of the keeper contact climbs through column 18 to the via of row 2.
    * - 4
-     - 1.07
-     - Poly contacts of CLK (column 1, with the C label), of the keeper (column
-       3, with a via onto Z) and of X (column 7, with a via onto the X track).
-       These three pads stand upright.
-   * - 5
      - 1.065
-     - The X poly strap from column 5 to 13, which joins the pull-down D, the
-       pull-up fingers and the twin T, and A's poly contact in column 16. The
-       li1 of Z runs from the keeper contact to column 4 (the Z label) and down
-       to D's drain. The li1 of A runs from the twin's drain (column 10) to A's
-       contact (the A label).
+     - Poly contacts of X (column 5, with a via onto the X track), CLK (column
+       16, with the C label), the keeper (column 18) and A (column 21, with the
+       A label). Column 20 joins A's contact to the via below it.
+   * - 5
+     - 0.955
+     - The X poly strap from column 1 to 13, which joins the pull-up fingers, the
+       pull-down D and the twin T. The Z label in column 2 lies on the li1 that
+       joins the Z contact of the P row to D's drain. The third met1 track
+       carries A from column 10 to its via in column 20.
    * - 6
      - 0.53
-     - Poly and li1 passing down. The row keeps the li1 of row 5 apart from the
-       vias of the N row.
+     - Poly, li1 and met1 passing down.
    * - 7
      - 0.525
-     - N row with three runs: VGND, the foot F and its drain (columns 0 to 2);
-       Z, the pull-down D and VGND (columns 4 to 6); and A, the twin T, the foot
-       node, the input A and X (columns 10 to 17). The third met1 track joins
-       the foot's drain (column 2) to the foot node of the third run (column
-       14). X arrives by met1 in column 18 and a via on column 17.
+     - N row with three runs: Z, the pull-down D and VGND (columns 2 to 4); A,
+       the twin T, the foot node, the foot F and VGND (columns 10 to 17); and
+       the foot node, the input A and X (columns 19 to 23). The fourth met1
+       track joins the two foot node contacts (columns 14 and 19). A leaves by
+       met1 in column 10, and X arrives by met1 in column 23.
    * - 8
      - 0.005
-     - li1 straps to VGND in columns 0 and 6.
+     - li1 straps to VGND in columns 4 and 17.
    * - 9
      - 0
      - VGND rail.
 
 The twin T is therefore gated by X, with its drain on A and its source on the foot
-node, as in the Hdl21 module. Rows 4 and 5 lie 5 nm apart and act as one row of
-poly contacts. The P row rises until its poly ends 0.105 um below the VPWR edge,
-so its 1.0 um fingers span 1.485 to 2.485 um, 0.18 um inside the n-well from
-1.305 um. The met1 of Z runs on past column 15 in row 2, because columns are
-spaced only against their own row and that stub holds the X drop of column 18
-clear of A's li1.
+node, as in the Hdl21 module. The P row rises until its poly ends 0.105 um below
+the VPWR edge, so its 1.0 um fingers span 1.485 to 2.485 um, 0.18 um inside the
+n-well from 1.305 um. With the margins, that row alone needs 4.87 um, more than
+10 sites. Every poly contact sits in row 4. Columns are spaced only against their
+own row, so only there do the keeper's pad and li1 keep their spacing from A's.
+The foot node contact in column 14 lies two columns from both the twin and the
+foot, so it takes the wider finger's height and neither finger narrows within
+poly.7 when ``twin_w`` and ``W0*k`` differ.
 
 7. Placement
 ============
@@ -802,14 +806,13 @@ The converter has the limits below.
 
 Every stick of the library takes the overrides that its Hdl21 module takes, so a
 sizing variant is drawn from the same file. The ranges below were converted point
-by point, and each point was checked once by hand with Magic's full DRC (only the
-tap rules nwell.4, LU.2 and LU.3 of a lone cell remain) and with netgen against
-the schematic exported with the same overrides. ``tests/test_ranges.py`` converts
-every point in CI, and sign-off judges the default point. The twin cells were run at k of 1.0,
-1.125, 1.25, 1.375 and 1.5 with twin_w of 0.42, 0.55 and 0.65 um at W0 = 0.42 um,
-and at W0 = 0.65 um with k = 1.0 and the same three twin widths. The partners were
-run at W0 of 0.42 and 0.65 um. Every point converts and passes, so none of them is
-a listed miss.
+by point, and each point was checked once by hand as a variant cell, with sign-off's
+drc, lvs and lef checks against the schematic exported with the same overrides.
+``tests/test_ranges.py`` converts every point in CI, and sign-off judges the default
+point. The twin cells were run at k of 1.0, 1.125, 1.25, 1.375 and 1.5 with twin_w
+of 0.42, 0.55 and 0.65 um at W0 = 0.42 um, and at W0 = 0.65 um with k = 1.0 and the
+same three twin widths. The partners were run at W0 of 0.42 and 0.65 um. Every
+point converts and passes, so none of them is a listed miss.
 
 .. list-table::
    :header-rows: 1
@@ -822,47 +825,49 @@ a listed miss.
      - Sizing-study overrides that do not convert
    * - utd_dbuf_cv_1
      - 1
-     - 8
+     - 11
      - 2 of 2 points
-     - keeper_l 1.5, pullup_w 4.0
+     - keeper_l 1.5
    * - utd_dbuf_tw_1
      - 1
-     - 9
+     - 11
      - 18 of 18 points
-     - keeper_l 1.5, pullup_w 4.0, W0 0.55 at k = 1.25
+     - keeper_l 1.5, W0 0.55 at k = 1.25
    * - utd_and2_cv_1
      - 1
-     - 8
+     - 11
      - 2 of 2 points
-     - keeper_l 1.5, pullup_w 4.0
+     - keeper_l 1.5, pullup_w 2.0
    * - utd_and2_tw_1
      - 1
-     - 12
+     - 13
      - 18 of 18 points
-     - keeper_l 0.5 and 1.5, pullup_w 4.0, W0 0.55 at k = 1.25
+     - keeper_l 1.5, W0 0.55 at k = 1.25
    * - utd_ao21_cv_1
      - 1
-     - 10
+     - 12
      - 2 of 2 points
-     - keeper_l 1.5, pullup_w 4.0
+     - keeper_l 1.5
    * - utd_ao21_tw_1
      - 1
-     - 16
+     - 17
      - 18 of 18 points
-     - keeper_l 1.5, pullup_w 4.0, W0 0.55 at k = 1.25
+     - keeper_l 1.5, W0 0.55 at k = 1.25
    * - utd_maj3_cv_1
      - 2
-     - 8
+     - 11
      - 2 of 2 points
-     - keeper_l 0.5 and 1.5, pullup_w 4.0
+     - keeper_l 0.5 and 1.5, pullup_w 2.0
    * - utd_maj3_tw_1
      - 2
      - 16
      - 18 of 18 points
-     - keeper_l 1.5, pullup_w 4.0
+     - keeper_l 1.5, W0 0.55 at k = 1.25
 
 The last column lists the points of the sizing study's sweeps (keeper lengths of
-0.5 and 1.5 um, a 4.0 um pull-up, W0 of 0.55 um) that the present sticks do not
-convert, from ``python -m utd.stick`` at the defaults otherwise. A 4.0 um pull-up
-needs a fourth finger, since 1.0 um is the tallest p finger, and W0 = 0.55 um at
-k = 1.25 asks for a 0.69 um n finger. The study draws those points as variants.
+0.5 and 1.5 um, pull-ups of 2.0, 3.0 and 4.0 um, W0 of 0.55 um) that the present
+sticks do not convert, from ``python -m utd.stick`` at the defaults otherwise. The
+sticks draw the pull-up as six fingers, so a 2.0 um pull-up asks for 0.33 um
+fingers, and utd_and2_cv_1 and utd_maj3_cv_1 then need more room than their sites
+give. W0 = 0.55 um at k = 1.25 asks for a 0.69 um n finger. The study draws
+those points as variants.

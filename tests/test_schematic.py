@@ -109,7 +109,7 @@ def foot_names(cell):
     return [f"Xfoot{branch}" for branch in range(1, branches + 1)]
 
 
-def sizes(cell, W0="0.42", k="1.25", twin_w="0.42", keeper_l="1.0", pullup_w="3.0"):
+def sizes(cell, W0="0.42", k="1.25", twin_w="0.42", keeper_l="1.0", pullup_w="6.0"):
     """Expected W and L of every device of a cell."""
     width = Decimal(W0) * (Decimal(k) if cell in TWINS else 1)
     fixed = {
@@ -193,7 +193,7 @@ def test_default_sizes(parsed):
     tw = parsed["utd_dbuf_tw_1"]
 
     assert cv["Xkeeper"]["params"] == {"w": "0.42", "l": "1.0"}
-    assert cv["Xpullup"]["params"] == {"w": "3.0", "l": "0.15"}
+    assert cv["Xpullup"]["params"] == {"w": "6.0", "l": "0.15"}
     assert cv["Xinput"]["params"]["w"] == "0.42"
     assert tw["Xinput"]["params"]["w"] == "0.525"
     assert tw["Xfoot"]["params"]["w"] == "0.525"

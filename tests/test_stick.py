@@ -220,17 +220,17 @@ def with_sites(folder, sites):
     return write_case(folder, replace_line(text, number, f"sites    {sites}"), "utd_dbuf_tw_1"), number
 
 
-def test_twin_converts_with_nine_sites(tmp_path):
-    path, _ = with_sites(tmp_path, 9)
+def test_twin_converts_with_eleven_sites(tmp_path):
+    path, _ = with_sites(tmp_path, 11)
     _, layout, text = convert(path, RULES)
-    assert layout.width == 9 * 460
-    assert "string FIXED_BBOX 0 0 828 544" in text
+    assert layout.width == 11 * 460
+    assert "string FIXED_BBOX 0 0 1012 544" in text
 
 
-def test_twin_fails_with_eight_sites(tmp_path):
-    path, number = with_sites(tmp_path, 8)
+def test_twin_fails_with_ten_sites(tmp_path):
+    path, number = with_sites(tmp_path, 10)
     error = failure(path)
-    assert error.message == "the cell needs 4.09 um, more than 8 sites (3.68 um)"
+    assert error.message == "the cell needs 5.005 um, more than 10 sites (4.6 um)"
     assert (error.line, error.column) == (number, 1)
 
 
@@ -276,7 +276,7 @@ def test_raised_contact_spacing_moves_rows(tmp_path):
 
 def test_raised_li_spacing_no_longer_fits_the_sites(tmp_path):
     error = failure(ROOT / TWIN, rules=rules_with(tmp_path, "li.3", 0.20))
-    assert error.message == "the cell needs 4.17 um, more than 9 sites (4.14 um)"
+    assert error.message == "the cell needs 5.16 um, more than 11 sites (5.06 um)"
 
 
 def test_raised_poly_spacing_no_longer_fits_the_height(tmp_path):
@@ -435,20 +435,20 @@ def test_override_naming_no_parameter(tmp_path):
 # ----------------------------------------------------------------------------
 
 def gate_heights(mag):
-    """scnmos heights in Magic units, left to right: foot, pull-down, twin, input."""
+    """scnmos heights in Magic units, left to right: pull-down, twin, foot, input."""
     return [y1 - y0 for x0, y0, x1, y1 in sorted(layer_rects(mag, "scnmos"))]
 
 
 def test_default_nfet_widths(tmp_path):
-    assert gate_heights(make_mag(TWIN, tmp_path)) == [105, 84, 84, 105]
+    assert gate_heights(make_mag(TWIN, tmp_path)) == [84, 84, 105, 105]
 
 
 def test_k_override_widens_foot_and_input(tmp_path):
-    assert gate_heights(make_mag(TWIN, tmp_path, "k=1.5")) == [126, 84, 84, 126]
+    assert gate_heights(make_mag(TWIN, tmp_path, "k=1.5")) == [84, 84, 126, 126]
 
 
 def test_twin_width_override(tmp_path):
-    assert gate_heights(make_mag(TWIN, tmp_path, "twin_w=0.5")) == [105, 84, 100, 105]
+    assert gate_heights(make_mag(TWIN, tmp_path, "twin_w=0.5")) == [84, 100, 105, 105]
 
 
 def test_variant_keeps_source_path(tmp_path):
@@ -514,7 +514,7 @@ def test_magic_reads_back_twin(tmp_path):
         return kind, device["w"], device["l"], names.get(device["gate"], device["gate"]), ends
 
     expected = Counter({
-        ("p", 1.0, 0.15, "X", frozenset({"Z", "VPWR"})): 3,
+        ("p", 1.0, 0.15, "X", frozenset({"Z", "VPWR"})): 6,
         ("p", 0.42, 1.0, "Z", frozenset({"X", "VPWR"})): 1,
         ("p", 0.42, 0.15, "CLK", frozenset({"X", "VPWR"})): 1,
         ("n", 0.42, 0.15, "X", frozenset({"Z", "VGND"})): 1,

@@ -7,7 +7,7 @@ from utd.schematic.devices import domino_stage, nfet
 
 
 # utd.schematic.export builds every cell through its cell() function
-def cell(W0=0.42, keeper_l=1.0, pullup_w=3.0) -> h.Module:
+def cell(W0=0.42, keeper_l=1.0, pullup_w=6.0) -> h.Module:
     @h.module
     class utd_maj3_cv_1:
         CLK  = h.Input()

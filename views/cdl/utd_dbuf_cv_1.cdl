@@ -2,7 +2,7 @@
 .subckt utd_dbuf_cv_1 CLK A Z VPWR VGND VPB VNB
 Xprecharge X CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 Xkeeper X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
-Xpullup Z X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=3.0 l=0.15
+Xpullup Z X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=6.0 l=0.15
 Xpulldown Z X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xinput X A F VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xfoot F CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

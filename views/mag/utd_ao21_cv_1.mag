@@ -4,386 +4,484 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 261 958 582
+rect -38 261 1142 582
 << pwell >>
-rect 0 -17 920 261
+rect 0 -17 1104 261
 << scnmos >>
-rect 263 63 293 147
-rect 361 63 391 147
-rect 461 63 491 147
-rect 561 63 591 147
-rect 729 63 759 147
+rect 88 63 118 147
+rect 602 63 632 147
+rect 700 63 730 147
+rect 800 63 830 147
+rect 900 63 930 147
 << scpmoshvt >>
-rect 91 297 121 497
-rect 177 297 207 497
-rect 263 297 293 497
-rect 361 355 391 439
-rect 476 355 676 439
+rect 172 297 202 497
+rect 258 297 288 497
+rect 344 297 374 497
+rect 430 297 460 497
+rect 516 297 546 497
+rect 602 297 632 497
+rect 700 355 730 439
+rect 815 355 1015 439
 << ndiff >>
-rect 210 63 263 88
-rect 210 88 218 122
-rect 210 122 263 147
-rect 252 88 263 122
-rect 293 63 361 88
-rect 293 88 304 122
-rect 293 122 361 147
-rect 338 88 361 122
-rect 391 63 461 88
-rect 391 88 402 122
-rect 391 122 461 147
-rect 436 88 461 122
-rect 491 63 561 88
-rect 491 88 502 122
-rect 491 122 561 147
-rect 536 88 561 122
-rect 591 63 729 88
-rect 591 88 643 122
-rect 591 122 729 147
-rect 677 88 729 122
-rect 759 63 812 88
-rect 759 88 770 122
-rect 759 122 812 147
-rect 804 88 812 122
+rect 35 63 88 88
+rect 35 88 43 122
+rect 35 122 88 147
+rect 77 88 88 122
+rect 118 63 185 88
+rect 118 88 143 122
+rect 118 122 185 147
+rect 177 88 185 122
+rect 549 63 602 88
+rect 549 88 557 122
+rect 549 122 602 147
+rect 591 88 602 122
+rect 632 63 700 88
+rect 632 88 643 122
+rect 632 122 700 147
+rect 677 88 700 122
+rect 730 63 800 88
+rect 730 88 741 122
+rect 730 122 800 147
+rect 775 88 800 122
+rect 830 63 900 88
+rect 830 88 841 122
+rect 830 122 900 147
+rect 875 88 900 122
+rect 930 63 983 88
+rect 930 88 941 122
+rect 930 122 983 147
+rect 975 88 983 122
 << pdiff >>
-rect 38 297 91 312
-rect 38 312 46 346
-rect 38 346 91 380
-rect 38 380 46 414
-rect 38 414 91 448
-rect 38 448 46 482
-rect 38 482 91 497
-rect 80 312 91 346
-rect 80 380 91 414
-rect 80 448 91 482
-rect 121 297 177 312
-rect 121 312 132 346
-rect 121 346 177 380
-rect 121 380 132 414
-rect 121 414 177 448
-rect 121 448 132 482
-rect 121 482 177 497
-rect 166 312 177 346
-rect 166 380 177 414
-rect 166 448 177 482
-rect 207 297 263 312
-rect 207 312 218 346
-rect 207 346 263 380
-rect 207 380 218 414
-rect 207 414 263 448
-rect 207 448 218 482
-rect 207 482 263 497
-rect 252 312 263 346
-rect 252 380 263 414
-rect 252 448 263 482
-rect 293 297 346 312
-rect 293 312 304 346
-rect 293 346 346 355
-rect 293 355 361 380
-rect 293 380 304 414
-rect 293 414 361 439
-rect 293 439 346 448
-rect 293 448 304 482
-rect 293 482 346 497
-rect 338 312 346 346
-rect 338 380 361 414
-rect 338 448 346 482
-rect 391 355 476 380
-rect 391 380 402 414
-rect 391 414 476 439
-rect 436 380 476 414
-rect 676 355 769 380
-rect 676 380 727 414
-rect 676 414 769 439
-rect 761 380 769 414
+rect 79 297 172 312
+rect 79 312 87 346
+rect 79 346 172 380
+rect 79 380 87 414
+rect 79 414 172 448
+rect 79 448 87 482
+rect 79 482 172 497
+rect 121 312 172 346
+rect 121 380 172 414
+rect 121 448 172 482
+rect 202 297 258 312
+rect 202 312 213 346
+rect 202 346 258 380
+rect 202 380 213 414
+rect 202 414 258 448
+rect 202 448 213 482
+rect 202 482 258 497
+rect 247 312 258 346
+rect 247 380 258 414
+rect 247 448 258 482
+rect 288 297 344 312
+rect 288 312 299 346
+rect 288 346 344 380
+rect 288 380 299 414
+rect 288 414 344 448
+rect 288 448 299 482
+rect 288 482 344 497
+rect 333 312 344 346
+rect 333 380 344 414
+rect 333 448 344 482
+rect 374 297 430 312
+rect 374 312 385 346
+rect 374 346 430 380
+rect 374 380 385 414
+rect 374 414 430 448
+rect 374 448 385 482
+rect 374 482 430 497
+rect 419 312 430 346
+rect 419 380 430 414
+rect 419 448 430 482
+rect 460 297 516 312
+rect 460 312 471 346
+rect 460 346 516 380
+rect 460 380 471 414
+rect 460 414 516 448
+rect 460 448 471 482
+rect 460 482 516 497
+rect 505 312 516 346
+rect 505 380 516 414
+rect 505 448 516 482
+rect 546 297 602 312
+rect 546 312 557 346
+rect 546 346 602 380
+rect 546 380 557 414
+rect 546 414 602 448
+rect 546 448 557 482
+rect 546 482 602 497
+rect 591 312 602 346
+rect 591 380 602 414
+rect 591 448 602 482
+rect 632 297 685 312
+rect 632 312 643 346
+rect 632 346 685 355
+rect 632 355 700 380
+rect 632 380 643 414
+rect 632 414 700 439
+rect 632 439 685 448
+rect 632 448 643 482
+rect 632 482 685 497
+rect 677 312 685 346
+rect 677 380 700 414
+rect 677 448 685 482
+rect 730 355 815 380
+rect 730 380 741 414
+rect 730 414 815 439
+rect 775 380 815 414
+rect 1015 355 1068 380
+rect 1015 380 1026 414
+rect 1015 414 1068 439
+rect 1060 380 1068 414
 << ndiffc >>
-rect 218 88 252 122
-rect 304 88 338 122
-rect 402 88 436 122
-rect 502 88 536 122
+rect 43 88 77 122
+rect 143 88 177 122
+rect 557 88 591 122
 rect 643 88 677 122
-rect 770 88 804 122
+rect 741 88 775 122
+rect 841 88 875 122
+rect 941 88 975 122
 << pdiffc >>
-rect 46 312 80 346
-rect 46 380 80 414
-rect 46 448 80 482
-rect 132 312 166 346
-rect 132 380 166 414
-rect 132 448 166 482
-rect 218 312 252 346
-rect 218 380 252 414
-rect 218 448 252 482
-rect 304 312 338 346
-rect 304 380 338 414
-rect 304 448 338 482
-rect 402 380 436 414
-rect 727 380 761 414
+rect 87 312 121 346
+rect 87 380 121 414
+rect 87 448 121 482
+rect 213 312 247 346
+rect 213 380 247 414
+rect 213 448 247 482
+rect 299 312 333 346
+rect 299 380 333 414
+rect 299 448 333 482
+rect 385 312 419 346
+rect 385 380 419 414
+rect 385 448 419 482
+rect 471 312 505 346
+rect 471 380 505 414
+rect 471 448 505 482
+rect 557 312 591 346
+rect 557 380 591 414
+rect 557 448 591 482
+rect 643 312 677 346
+rect 643 380 677 414
+rect 643 448 677 482
+rect 741 380 775 414
+rect 1026 380 1060 414
 << poly >>
-rect 79 170 133 186
-rect 79 186 89 220
-rect 79 220 133 236
-rect 91 236 121 297
-rect 91 497 121 523
-rect 123 186 133 187
-rect 123 187 293 217
-rect 123 217 133 220
-rect 177 217 207 297
-rect 177 497 207 523
-rect 263 37 293 63
-rect 263 147 293 187
-rect 263 217 293 297
-rect 263 497 293 523
-rect 349 169 403 185
-rect 349 185 359 219
-rect 349 219 403 235
-rect 361 37 391 63
-rect 361 147 391 169
-rect 361 235 391 355
-rect 361 439 391 465
-rect 393 185 403 219
-rect 449 169 503 185
-rect 449 185 459 219
-rect 449 219 503 235
-rect 461 37 491 63
-rect 461 147 491 169
-rect 476 277 859 307
-rect 476 307 676 355
-rect 476 439 676 465
-rect 493 185 503 219
-rect 549 169 603 185
-rect 549 185 559 219
-rect 549 219 603 235
-rect 561 37 591 63
-rect 561 147 591 169
-rect 593 185 603 219
-rect 717 169 771 185
-rect 717 185 727 219
-rect 717 219 771 235
-rect 729 37 759 63
-rect 729 147 759 169
-rect 761 185 771 219
-rect 817 169 871 185
-rect 817 185 827 219
-rect 817 219 871 235
-rect 829 235 859 277
-rect 861 185 871 219
+rect 76 169 130 185
+rect 76 185 86 219
+rect 76 219 130 235
+rect 88 37 118 63
+rect 88 147 118 169
+rect 120 185 130 219
+rect 172 187 256 217
+rect 172 217 202 297
+rect 172 497 202 523
+rect 246 170 300 186
+rect 246 186 256 187
+rect 246 217 256 220
+rect 246 220 300 236
+rect 258 236 288 297
+rect 258 497 288 523
+rect 290 186 300 187
+rect 290 187 632 217
+rect 290 217 300 220
+rect 344 217 374 297
+rect 344 497 374 523
+rect 430 217 460 297
+rect 430 497 460 523
+rect 516 217 546 297
+rect 516 497 546 523
+rect 602 37 632 63
+rect 602 147 632 187
+rect 602 217 632 297
+rect 602 497 632 523
+rect 688 169 742 185
+rect 688 185 698 219
+rect 688 219 742 235
+rect 700 37 730 63
+rect 700 147 730 169
+rect 700 235 730 355
+rect 700 439 730 465
+rect 732 185 742 219
+rect 788 169 842 185
+rect 788 185 798 219
+rect 788 219 842 235
+rect 800 37 830 63
+rect 800 147 830 169
+rect 815 277 1044 307
+rect 815 307 1015 355
+rect 815 439 1015 465
+rect 832 185 842 219
+rect 888 169 942 185
+rect 888 185 898 219
+rect 888 219 942 235
+rect 900 37 930 63
+rect 900 147 930 169
+rect 932 185 942 219
+rect 1002 169 1056 185
+rect 1002 185 1012 219
+rect 1002 219 1056 235
+rect 1014 235 1044 277
+rect 1046 185 1056 219
 << polycont >>
-rect 89 186 123 220
-rect 359 185 393 219
-rect 459 185 493 219
-rect 559 185 593 219
-rect 727 185 761 219
-rect 827 185 861 219
+rect 86 185 120 219
+rect 256 186 290 220
+rect 698 185 732 219
+rect 798 185 832 219
+rect 898 185 932 219
+rect 1012 185 1046 219
 << locali >>
 rect 0 -17 29 17
 rect 0 527 29 561
-rect 30 312 46 346
-rect 30 346 96 380
-rect 30 380 46 414
-rect 30 414 96 448
-rect 30 448 46 482
+rect 27 88 43 122
 rect 63 -17 121 17
 rect 63 527 121 561
-rect 73 186 89 220
-rect 80 312 96 346
-rect 80 380 96 414
-rect 80 448 96 482
-rect 123 186 139 220
-rect 132 296 166 312
-rect 132 346 166 380
-rect 132 414 166 448
-rect 132 482 166 527
+rect 70 185 86 219
+rect 77 88 93 122
+rect 87 296 121 312
+rect 87 346 121 380
+rect 87 414 121 448
+rect 87 482 121 527
+rect 120 185 136 219
+rect 127 88 143 122
 rect 155 -17 213 17
 rect 155 527 213 561
-rect 202 88 218 122
-rect 202 312 218 346
-rect 202 346 268 380
-rect 202 380 218 414
-rect 202 414 268 448
-rect 202 448 218 482
-rect 218 122 252 312
+rect 177 88 193 122
+rect 197 312 213 346
+rect 197 346 263 380
+rect 197 380 213 414
+rect 197 414 263 448
+rect 197 448 213 482
+rect 240 186 256 220
 rect 247 -17 305 17
+rect 247 312 263 346
+rect 247 380 263 414
+rect 247 448 263 482
 rect 247 527 305 561
-rect 252 88 268 122
-rect 252 312 268 346
-rect 252 380 268 414
-rect 252 448 268 482
-rect 304 17 338 88
-rect 304 122 338 138
-rect 304 296 338 312
-rect 304 346 338 380
-rect 304 414 338 448
-rect 304 482 338 527
+rect 290 186 306 220
+rect 299 296 333 312
+rect 299 346 333 380
+rect 299 414 333 448
+rect 299 482 333 527
 rect 339 -17 397 17
 rect 339 527 397 561
-rect 343 185 359 219
-rect 386 88 402 122
-rect 386 380 402 414
-rect 393 185 409 219
-rect 402 309 436 380
+rect 369 312 385 346
+rect 369 346 435 380
+rect 369 380 385 414
+rect 369 414 435 448
+rect 369 448 385 482
+rect 419 312 435 346
+rect 419 380 435 414
+rect 419 448 435 482
 rect 431 -17 489 17
 rect 431 527 489 561
-rect 436 88 452 122
-rect 436 380 452 414
-rect 443 185 459 219
-rect 486 88 502 122
-rect 493 185 509 219
+rect 471 296 505 312
+rect 471 346 505 380
+rect 471 414 505 448
+rect 471 482 505 527
 rect 523 -17 581 17
 rect 523 527 581 561
-rect 536 88 552 122
-rect 543 185 559 219
-rect 593 185 609 219
+rect 541 88 557 122
+rect 541 312 557 346
+rect 541 346 607 380
+rect 541 380 557 414
+rect 541 414 607 448
+rect 541 448 557 482
+rect 557 122 591 312
+rect 591 88 607 122
+rect 591 312 607 346
+rect 591 380 607 414
+rect 591 448 607 482
 rect 615 -17 673 17
 rect 615 527 673 561
-rect 627 88 643 122
-rect 643 122 677 186
-rect 677 88 693 122
+rect 643 17 677 88
+rect 643 122 677 138
+rect 643 296 677 312
+rect 643 346 677 380
+rect 643 414 677 448
+rect 643 482 677 527
+rect 682 185 698 219
 rect 707 -17 765 17
 rect 707 527 765 561
-rect 711 185 727 219
-rect 727 364 761 380
-rect 727 414 761 527
-rect 754 88 770 122
-rect 761 185 777 219
+rect 725 88 741 122
+rect 725 380 741 414
+rect 732 185 748 219
+rect 741 309 775 380
+rect 775 88 791 122
+rect 775 380 791 414
+rect 782 185 798 219
 rect 799 -17 857 17
 rect 799 527 857 561
-rect 804 88 820 122
-rect 811 185 827 219
-rect 861 185 877 219
-rect 891 -17 920 17
-rect 891 527 920 561
+rect 825 88 841 122
+rect 832 185 848 219
+rect 875 88 891 122
+rect 882 185 898 219
+rect 891 -17 949 17
+rect 891 527 949 561
+rect 925 88 941 122
+rect 932 185 948 219
+rect 975 88 991 122
+rect 983 -17 1041 17
+rect 983 527 1041 561
+rect 996 185 1012 219
+rect 1026 364 1060 380
+rect 1026 414 1060 527
+rect 1046 185 1062 219
+rect 1075 -17 1104 17
+rect 1075 527 1104 561
 << viali >>
 rect 29 -17 63 17
 rect 29 527 63 561
-rect 46 380 80 414
-rect 89 186 123 220
+rect 43 88 77 122
 rect 121 -17 155 17
 rect 121 527 155 561
+rect 143 88 177 122
 rect 213 -17 247 17
+rect 213 380 247 414
 rect 213 527 247 561
-rect 218 380 252 414
+rect 256 186 290 220
 rect 305 -17 339 17
 rect 305 527 339 561
+rect 385 380 419 414
 rect 397 -17 431 17
 rect 397 527 431 561
-rect 402 88 436 122
-rect 402 275 436 309
 rect 489 -17 523 17
 rect 489 527 523 561
+rect 557 380 591 414
 rect 581 -17 615 17
 rect 581 527 615 561
-rect 643 186 677 220
 rect 673 -17 707 17
 rect 673 527 707 561
+rect 741 88 775 122
+rect 741 275 775 309
 rect 765 -17 799 17
 rect 765 527 799 561
-rect 770 88 804 122
-rect 827 185 861 219
 rect 857 -17 891 17
 rect 857 527 891 561
+rect 941 88 975 122
+rect 949 -17 983 17
+rect 949 527 983 561
+rect 1012 185 1046 219
+rect 1041 -17 1075 17
+rect 1041 527 1075 561
 << metal1 >>
-rect 0 -48 920 -17
+rect 0 -48 1104 -17
 rect 0 -17 29 17
-rect 0 17 920 48
-rect 0 496 920 527
+rect 0 17 1104 48
+rect 0 496 1104 527
 rect 0 527 29 561
-rect 0 561 920 592
-rect 34 368 92 380
-rect 34 380 46 414
-rect 34 414 92 426
+rect 0 561 1104 592
+rect 31 76 89 88
+rect 31 88 43 122
+rect 31 122 89 134
+rect 46 134 74 278
+rect 46 278 741 306
 rect 63 -17 121 17
 rect 63 527 121 561
-rect 77 174 135 186
-rect 77 186 89 220
-rect 77 220 135 232
-rect 80 380 92 383
-rect 80 383 218 411
-rect 80 411 92 414
-rect 92 232 120 278
-rect 92 278 402 306
-rect 123 186 135 220
+rect 77 88 89 122
+rect 131 76 189 88
+rect 131 88 143 122
+rect 131 122 189 134
 rect 155 -17 213 17
 rect 155 527 213 561
-rect 206 368 264 380
-rect 206 380 218 383
-rect 206 411 218 414
-rect 206 414 264 426
+rect 177 88 189 91
+rect 177 91 741 119
+rect 177 119 189 122
+rect 201 368 259 380
+rect 201 380 213 414
+rect 201 414 259 426
+rect 244 174 302 186
+rect 244 186 256 220
+rect 244 220 302 232
 rect 247 -17 305 17
+rect 247 380 259 383
+rect 247 383 385 411
+rect 247 411 259 414
 rect 247 527 305 561
-rect 252 380 264 383
-rect 252 383 858 411
-rect 252 411 264 414
+rect 259 232 287 278
+rect 290 186 302 220
 rect 339 -17 397 17
 rect 339 527 397 561
-rect 390 76 448 88
-rect 390 88 402 122
-rect 390 122 448 134
-rect 390 263 448 275
-rect 390 275 402 278
-rect 390 306 402 309
-rect 390 309 448 321
+rect 373 368 431 380
+rect 373 380 385 383
+rect 373 411 385 414
+rect 373 414 431 426
+rect 419 380 431 383
+rect 419 383 557 411
+rect 419 411 431 414
 rect 431 -17 489 17
 rect 431 527 489 561
-rect 436 88 448 91
-rect 436 91 770 119
-rect 436 119 448 122
-rect 436 275 448 278
-rect 436 278 674 306
-rect 436 306 448 309
 rect 523 -17 581 17
 rect 523 527 581 561
+rect 545 368 603 380
+rect 545 380 557 383
+rect 545 411 557 414
+rect 545 414 603 426
+rect 591 380 603 383
+rect 591 383 1043 411
+rect 591 411 603 414
 rect 615 -17 673 17
 rect 615 527 673 561
-rect 631 174 689 186
-rect 631 186 643 220
-rect 631 220 689 232
-rect 646 232 674 278
-rect 677 186 689 220
 rect 707 -17 765 17
 rect 707 527 765 561
-rect 758 76 816 88
-rect 758 88 770 91
-rect 758 119 770 122
-rect 758 122 816 134
+rect 729 76 787 88
+rect 729 88 741 91
+rect 729 119 741 122
+rect 729 122 787 134
+rect 729 263 787 275
+rect 729 275 741 278
+rect 729 306 741 309
+rect 729 309 787 321
+rect 775 88 787 122
+rect 775 275 787 278
+rect 775 278 972 306
+rect 775 306 787 309
 rect 799 -17 857 17
 rect 799 527 857 561
-rect 804 88 816 122
-rect 815 173 873 185
-rect 815 185 827 219
-rect 815 219 873 231
-rect 830 231 858 383
-rect 861 185 873 219
-rect 891 -17 920 17
-rect 891 527 920 561
+rect 891 -17 949 17
+rect 891 527 949 561
+rect 929 76 987 88
+rect 929 88 941 122
+rect 929 122 987 134
+rect 944 134 972 278
+rect 975 88 987 122
+rect 983 -17 1041 17
+rect 983 527 1041 561
+rect 1000 173 1058 185
+rect 1000 185 1012 219
+rect 1000 219 1058 231
+rect 1015 231 1043 383
+rect 1046 185 1058 219
+rect 1075 -17 1104 17
+rect 1075 527 1104 561
 << labels >>
-flabel locali s 218 185 252 219 0 FreeSans 200 0 0 0 Z
-port 5 nsew signal output
-flabel locali s 359 185 393 219 0 FreeSans 200 0 0 0 CLK
-port 1 nsew clock input
-flabel locali s 459 185 493 219 0 FreeSans 200 0 0 0 A2
-port 3 nsew signal input
-flabel locali s 559 185 593 219 0 FreeSans 200 0 0 0 A1
-port 2 nsew signal input
-flabel locali s 727 185 761 219 0 FreeSans 200 0 0 0 B1
+flabel locali s 86 185 120 219 0 FreeSans 200 0 0 0 B1
 port 4 nsew signal input
+flabel locali s 557 185 591 219 0 FreeSans 200 0 0 0 Z
+port 5 nsew signal output
+flabel locali s 698 185 732 219 0 FreeSans 200 0 0 0 CLK
+port 1 nsew clock input
+flabel locali s 798 185 832 219 0 FreeSans 200 0 0 0 A2
+port 3 nsew signal input
+flabel locali s 898 185 932 219 0 FreeSans 200 0 0 0 A1
+port 2 nsew signal input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 7 nsew ground bidirectional abutment
-rlabel metal1 s 0 -48 920 48 1 VGND
+rlabel metal1 s 0 -48 1104 48 1 VGND
 port 7 nsew ground bidirectional abutment
 flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB
 port 9 nsew ground bidirectional
 flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-rlabel metal1 s 0 496 920 592 1 VPWR
+rlabel metal1 s 0 496 1104 592 1 VPWR
 port 6 nsew power bidirectional abutment
 flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 8 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 920 544
+string FIXED_BBOX 0 0 1104 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 -38 920 203
-string MASKHINTS_PSDM 0 271 920 582
-string MASKHINTS_HVTP 0 250 920 544
-string MASKHINTS_NPC 0 195 920 291
+string MASKHINTS_NSDM 0 -38 1104 203
+string MASKHINTS_PSDM 0 271 1104 582
+string MASKHINTS_HVTP 0 250 1104 544
+string MASKHINTS_NPC 0 195 1104 291
 << end >>

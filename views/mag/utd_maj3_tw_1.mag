@@ -9,513 +9,588 @@ rect -38 261 1510 827
 rect 0 -17 1472 261
 rect 0 827 1472 1105
 << scnmos >>
-rect 118 53 148 158
-rect 218 53 248 158
-rect 218 931 248 1036
-rect 330 63 360 147
-rect 330 941 360 1025
-rect 522 63 552 147
-rect 522 941 552 1025
-rect 622 53 652 158
-rect 622 931 652 1036
-rect 734 63 764 147
-rect 863 63 893 147
-rect 961 53 991 158
-rect 1047 53 1077 158
-rect 1047 931 1077 1036
-rect 1157 941 1187 1025
-rect 1292 53 1322 158
+rect 114 53 144 158
+rect 214 53 244 158
+rect 214 931 244 1036
+rect 326 63 356 147
+rect 326 941 356 1025
+rect 518 63 548 147
+rect 518 941 548 1025
+rect 630 53 660 158
+rect 630 931 660 1036
+rect 730 63 760 147
+rect 859 63 889 147
+rect 957 53 987 158
+rect 1043 53 1073 158
+rect 1043 931 1073 1036
+rect 1153 941 1183 1025
+rect 1325 53 1355 158
 << scpmoshvt >>
-rect 778 649 978 733
-rect 1047 649 1077 733
-rect 1157 591 1187 791
-rect 1249 591 1279 791
-rect 1335 591 1365 791
+rect 326 591 356 791
+rect 414 591 444 791
+rect 518 591 548 791
+rect 774 649 974 733
+rect 1043 649 1073 733
+rect 1153 591 1183 791
+rect 1239 591 1269 791
+rect 1325 591 1355 791
 << ndiff >>
-rect 65 53 118 88
-rect 65 88 73 122
-rect 65 122 118 158
-rect 107 88 118 122
-rect 148 53 218 88
-rect 148 88 173 122
-rect 148 122 218 158
-rect 165 931 218 966
-rect 165 966 173 1000
-rect 165 1000 218 1036
-rect 207 88 218 122
-rect 207 966 218 1000
-rect 248 53 315 63
-rect 248 63 330 88
-rect 248 88 273 122
-rect 248 122 330 147
-rect 248 147 315 158
-rect 248 931 315 941
-rect 248 941 330 966
-rect 248 966 273 1000
-rect 248 1000 330 1025
-rect 248 1025 315 1036
-rect 307 88 330 122
-rect 307 966 330 1000
-rect 360 63 415 88
-rect 360 88 373 122
-rect 360 122 415 147
-rect 360 941 415 966
-rect 360 966 373 1000
-rect 360 1000 415 1025
-rect 407 88 415 122
-rect 407 966 415 1000
-rect 469 63 522 88
-rect 469 88 477 122
-rect 469 122 522 147
-rect 469 941 522 966
-rect 469 966 477 1000
-rect 469 1000 522 1025
-rect 511 88 522 122
-rect 511 966 522 1000
-rect 552 63 622 88
-rect 552 88 577 122
-rect 552 122 622 147
-rect 552 941 622 966
-rect 552 966 577 1000
-rect 552 1000 622 1025
-rect 569 53 622 63
-rect 569 147 622 158
-rect 569 931 622 941
-rect 569 1025 622 1036
-rect 611 88 622 122
-rect 611 966 622 1000
-rect 652 53 719 63
-rect 652 63 734 88
-rect 652 88 677 122
-rect 652 122 734 147
-rect 652 147 719 158
-rect 652 931 719 966
-rect 652 966 677 1000
-rect 652 1000 719 1036
-rect 711 88 734 122
-rect 711 966 719 1000
-rect 764 63 863 88
-rect 764 88 777 122
-rect 764 122 863 147
-rect 811 88 863 122
-rect 893 63 961 88
-rect 893 88 916 122
-rect 893 122 961 147
-rect 908 53 961 63
-rect 908 147 961 158
-rect 950 88 961 122
-rect 991 53 1047 88
-rect 991 88 1002 122
-rect 991 122 1047 158
-rect 994 931 1047 966
-rect 994 966 1002 1000
-rect 994 1000 1047 1036
-rect 1036 88 1047 122
-rect 1036 966 1047 1000
-rect 1077 53 1142 88
-rect 1077 88 1100 122
-rect 1077 122 1142 158
-rect 1077 931 1142 941
-rect 1077 941 1157 966
-rect 1077 966 1100 1000
-rect 1077 1000 1157 1025
-rect 1077 1025 1142 1036
-rect 1134 88 1142 122
-rect 1134 966 1157 1000
-rect 1187 941 1246 966
-rect 1187 966 1204 1000
-rect 1187 1000 1246 1025
-rect 1196 53 1292 88
-rect 1196 88 1204 122
-rect 1196 122 1292 158
-rect 1238 88 1292 122
-rect 1238 966 1246 1000
-rect 1322 53 1375 88
-rect 1322 88 1333 122
-rect 1322 122 1375 158
-rect 1367 88 1375 122
+rect 61 53 114 88
+rect 61 88 69 122
+rect 61 122 114 158
+rect 103 88 114 122
+rect 144 53 214 88
+rect 144 88 169 122
+rect 144 122 214 158
+rect 161 931 214 966
+rect 161 966 169 1000
+rect 161 1000 214 1036
+rect 203 88 214 122
+rect 203 966 214 1000
+rect 244 53 311 63
+rect 244 63 326 88
+rect 244 88 269 122
+rect 244 122 326 147
+rect 244 147 311 158
+rect 244 931 311 941
+rect 244 941 326 966
+rect 244 966 269 1000
+rect 244 1000 326 1025
+rect 244 1025 311 1036
+rect 303 88 326 122
+rect 303 966 326 1000
+rect 356 63 411 88
+rect 356 88 369 122
+rect 356 122 411 147
+rect 356 941 411 966
+rect 356 966 369 1000
+rect 356 1000 411 1025
+rect 403 88 411 122
+rect 403 966 411 1000
+rect 465 63 518 88
+rect 465 88 473 122
+rect 465 122 518 147
+rect 465 941 518 966
+rect 465 966 473 1000
+rect 465 1000 518 1025
+rect 507 88 518 122
+rect 507 966 518 1000
+rect 548 63 630 88
+rect 548 88 573 122
+rect 548 122 630 147
+rect 548 941 630 966
+rect 548 966 573 1000
+rect 548 1000 630 1025
+rect 565 53 630 63
+rect 565 147 630 158
+rect 565 931 630 941
+rect 565 1025 630 1036
+rect 607 88 630 122
+rect 607 966 630 1000
+rect 660 53 715 63
+rect 660 63 730 88
+rect 660 88 673 122
+rect 660 122 730 147
+rect 660 147 715 158
+rect 660 931 715 966
+rect 660 966 673 1000
+rect 660 1000 715 1036
+rect 707 88 730 122
+rect 707 966 715 1000
+rect 760 63 859 88
+rect 760 88 773 122
+rect 760 122 859 147
+rect 807 88 859 122
+rect 889 63 957 88
+rect 889 88 912 122
+rect 889 122 957 147
+rect 904 53 957 63
+rect 904 147 957 158
+rect 946 88 957 122
+rect 987 53 1043 88
+rect 987 88 998 122
+rect 987 122 1043 158
+rect 990 931 1043 966
+rect 990 966 998 1000
+rect 990 1000 1043 1036
+rect 1032 88 1043 122
+rect 1032 966 1043 1000
+rect 1073 53 1138 88
+rect 1073 88 1096 122
+rect 1073 122 1138 158
+rect 1073 931 1138 941
+rect 1073 941 1153 966
+rect 1073 966 1096 1000
+rect 1073 1000 1153 1025
+rect 1073 1025 1138 1036
+rect 1130 88 1138 122
+rect 1130 966 1153 1000
+rect 1183 941 1236 966
+rect 1183 966 1194 1000
+rect 1183 1000 1236 1025
+rect 1228 966 1236 1000
+rect 1272 53 1325 88
+rect 1272 88 1280 122
+rect 1272 122 1325 158
+rect 1314 88 1325 122
+rect 1355 53 1422 88
+rect 1355 88 1380 122
+rect 1355 122 1422 158
+rect 1414 88 1422 122
 << pdiff >>
-rect 724 649 778 674
-rect 724 674 732 708
-rect 724 708 778 733
-rect 766 674 778 708
-rect 978 649 1047 674
-rect 978 674 1002 708
-rect 978 708 1047 733
-rect 1036 674 1047 708
-rect 1077 649 1157 674
-rect 1077 674 1100 708
-rect 1077 708 1157 733
-rect 1092 591 1157 606
-rect 1092 606 1100 640
-rect 1092 640 1157 649
-rect 1092 733 1157 742
-rect 1092 742 1100 776
-rect 1092 776 1157 791
-rect 1134 606 1157 640
-rect 1134 674 1157 708
-rect 1134 742 1157 776
-rect 1187 591 1249 606
-rect 1187 606 1204 640
-rect 1187 640 1249 674
-rect 1187 674 1204 708
-rect 1187 708 1249 742
-rect 1187 742 1204 776
-rect 1187 776 1249 791
-rect 1238 606 1249 640
-rect 1238 674 1249 708
-rect 1238 742 1249 776
-rect 1279 591 1335 606
-rect 1279 606 1290 640
-rect 1279 640 1335 674
-rect 1279 674 1290 708
-rect 1279 708 1335 742
-rect 1279 742 1290 776
-rect 1279 776 1335 791
-rect 1324 606 1335 640
-rect 1324 674 1335 708
-rect 1324 742 1335 776
-rect 1365 591 1418 606
-rect 1365 606 1376 640
-rect 1365 640 1418 674
-rect 1365 674 1376 708
-rect 1365 708 1418 742
-rect 1365 742 1376 776
-rect 1365 776 1418 791
-rect 1410 606 1418 640
-rect 1410 674 1418 708
-rect 1410 742 1418 776
+rect 261 591 326 606
+rect 261 606 269 640
+rect 261 640 326 674
+rect 261 674 269 708
+rect 261 708 326 742
+rect 261 742 269 776
+rect 261 776 326 791
+rect 303 606 326 640
+rect 303 674 326 708
+rect 303 742 326 776
+rect 356 591 414 606
+rect 356 606 369 640
+rect 356 640 414 674
+rect 356 674 369 708
+rect 356 708 414 742
+rect 356 742 369 776
+rect 356 776 414 791
+rect 403 606 414 640
+rect 403 674 414 708
+rect 403 742 414 776
+rect 444 591 518 606
+rect 444 606 473 640
+rect 444 640 518 674
+rect 444 674 473 708
+rect 444 708 518 742
+rect 444 742 473 776
+rect 444 776 518 791
+rect 507 606 518 640
+rect 507 674 518 708
+rect 507 742 518 776
+rect 548 591 615 606
+rect 548 606 573 640
+rect 548 640 615 674
+rect 548 674 573 708
+rect 548 708 615 742
+rect 548 742 573 776
+rect 548 776 615 791
+rect 607 606 615 640
+rect 607 674 615 708
+rect 607 742 615 776
+rect 720 649 774 674
+rect 720 674 728 708
+rect 720 708 774 733
+rect 762 674 774 708
+rect 974 649 1043 674
+rect 974 674 998 708
+rect 974 708 1043 733
+rect 1032 674 1043 708
+rect 1073 649 1153 674
+rect 1073 674 1096 708
+rect 1073 708 1153 733
+rect 1088 591 1153 606
+rect 1088 606 1096 640
+rect 1088 640 1153 649
+rect 1088 733 1153 742
+rect 1088 742 1096 776
+rect 1088 776 1153 791
+rect 1130 606 1153 640
+rect 1130 674 1153 708
+rect 1130 742 1153 776
+rect 1183 591 1239 606
+rect 1183 606 1194 640
+rect 1183 640 1239 674
+rect 1183 674 1194 708
+rect 1183 708 1239 742
+rect 1183 742 1194 776
+rect 1183 776 1239 791
+rect 1228 606 1239 640
+rect 1228 674 1239 708
+rect 1228 742 1239 776
+rect 1269 591 1325 606
+rect 1269 606 1280 640
+rect 1269 640 1325 674
+rect 1269 674 1280 708
+rect 1269 708 1325 742
+rect 1269 742 1280 776
+rect 1269 776 1325 791
+rect 1314 606 1325 640
+rect 1314 674 1325 708
+rect 1314 742 1325 776
+rect 1355 591 1422 606
+rect 1355 606 1380 640
+rect 1355 640 1422 674
+rect 1355 674 1380 708
+rect 1355 708 1422 742
+rect 1355 742 1380 776
+rect 1355 776 1422 791
+rect 1414 606 1422 640
+rect 1414 674 1422 708
+rect 1414 742 1422 776
 << ndiffc >>
-rect 73 88 107 122
-rect 173 88 207 122
-rect 173 966 207 1000
-rect 273 88 307 122
-rect 273 966 307 1000
-rect 373 88 407 122
-rect 373 966 407 1000
-rect 477 88 511 122
-rect 477 966 511 1000
-rect 577 88 611 122
-rect 577 966 611 1000
-rect 677 88 711 122
-rect 677 966 711 1000
-rect 777 88 811 122
-rect 916 88 950 122
-rect 1002 88 1036 122
-rect 1002 966 1036 1000
-rect 1100 88 1134 122
-rect 1100 966 1134 1000
-rect 1204 88 1238 122
-rect 1204 966 1238 1000
-rect 1333 88 1367 122
+rect 69 88 103 122
+rect 169 88 203 122
+rect 169 966 203 1000
+rect 269 88 303 122
+rect 269 966 303 1000
+rect 369 88 403 122
+rect 369 966 403 1000
+rect 473 88 507 122
+rect 473 966 507 1000
+rect 573 88 607 122
+rect 573 966 607 1000
+rect 673 88 707 122
+rect 673 966 707 1000
+rect 773 88 807 122
+rect 912 88 946 122
+rect 998 88 1032 122
+rect 998 966 1032 1000
+rect 1096 88 1130 122
+rect 1096 966 1130 1000
+rect 1194 966 1228 1000
+rect 1280 88 1314 122
+rect 1380 88 1414 122
 << pdiffc >>
-rect 732 674 766 708
-rect 1002 674 1036 708
-rect 1100 606 1134 640
-rect 1100 674 1134 708
-rect 1100 742 1134 776
-rect 1204 606 1238 640
-rect 1204 674 1238 708
-rect 1204 742 1238 776
-rect 1290 606 1324 640
-rect 1290 674 1324 708
-rect 1290 742 1324 776
-rect 1376 606 1410 640
-rect 1376 674 1410 708
-rect 1376 742 1410 776
+rect 269 606 303 640
+rect 269 674 303 708
+rect 269 742 303 776
+rect 369 606 403 640
+rect 369 674 403 708
+rect 369 742 403 776
+rect 473 606 507 640
+rect 473 674 507 708
+rect 473 742 507 776
+rect 573 606 607 640
+rect 573 674 607 708
+rect 573 742 607 776
+rect 728 674 762 708
+rect 998 674 1032 708
+rect 1096 606 1130 640
+rect 1096 674 1130 708
+rect 1096 742 1130 776
+rect 1194 606 1228 640
+rect 1194 674 1228 708
+rect 1194 742 1228 776
+rect 1280 606 1314 640
+rect 1280 674 1314 708
+rect 1280 742 1314 776
+rect 1380 606 1414 640
+rect 1380 674 1414 708
+rect 1380 742 1414 776
 << poly >>
-rect 57 288 148 298
-rect 57 298 73 332
-rect 57 332 123 342
-rect 107 298 148 330
-rect 107 330 123 332
-rect 118 27 148 53
-rect 118 158 148 288
-rect 206 214 260 230
-rect 206 230 216 264
-rect 206 264 260 280
-rect 206 807 260 823
-rect 206 823 216 857
-rect 206 857 260 873
-rect 218 27 248 53
-rect 218 158 248 214
-rect 218 280 248 807
-rect 218 873 248 931
-rect 218 1036 248 1062
-rect 250 230 260 264
-rect 250 823 260 857
-rect 318 350 372 366
-rect 318 366 328 400
-rect 318 400 372 416
-rect 318 739 372 755
-rect 318 755 328 789
-rect 318 789 372 805
-rect 330 37 360 63
-rect 330 147 360 350
-rect 330 416 360 739
-rect 330 805 360 941
-rect 330 1025 360 1051
-rect 362 366 372 400
-rect 362 755 372 789
-rect 510 350 564 366
-rect 510 366 520 400
-rect 510 400 564 416
-rect 510 739 564 755
-rect 510 755 520 789
-rect 510 789 564 805
-rect 522 37 552 63
-rect 522 147 552 350
-rect 522 416 552 739
-rect 522 805 552 941
-rect 522 1025 552 1051
-rect 554 366 564 400
-rect 554 755 564 789
-rect 610 282 664 298
-rect 610 298 620 332
-rect 610 332 664 348
-rect 610 807 664 823
-rect 610 823 620 857
-rect 610 857 664 873
-rect 622 27 652 53
-rect 622 158 652 282
-rect 622 348 652 807
-rect 622 873 652 931
-rect 622 1036 652 1062
-rect 654 298 664 332
-rect 654 823 664 857
-rect 734 37 764 63
-rect 734 147 764 300
-rect 734 300 861 330
-rect 778 623 978 649
-rect 778 733 978 823
-rect 778 823 861 854
-rect 845 288 911 298
-rect 845 298 861 300
-rect 845 330 861 332
-rect 845 332 911 342
-rect 851 854 861 857
-rect 851 857 905 873
-rect 863 37 893 63
-rect 863 147 893 288
-rect 895 298 911 332
-rect 895 823 978 854
-rect 895 854 905 857
-rect 961 27 991 53
-rect 961 158 991 232
-rect 961 232 1077 262
-rect 1047 27 1077 53
-rect 1047 158 1077 232
-rect 1047 262 1077 300
-rect 1047 300 1155 330
-rect 1047 330 1077 649
-rect 1047 733 1077 931
-rect 1047 1036 1077 1062
-rect 1139 288 1205 298
-rect 1139 298 1155 300
-rect 1139 330 1155 332
-rect 1139 332 1205 342
-rect 1157 565 1187 591
-rect 1157 791 1187 896
-rect 1157 896 1290 926
-rect 1157 926 1187 941
-rect 1157 1025 1187 1051
-rect 1189 298 1205 332
-rect 1249 565 1279 591
-rect 1249 791 1279 884
-rect 1249 884 1365 894
-rect 1249 894 1290 896
-rect 1274 926 1290 928
-rect 1274 928 1340 938
-rect 1280 418 1334 434
-rect 1280 434 1290 468
-rect 1280 468 1334 484
-rect 1292 27 1322 53
-rect 1292 158 1322 418
-rect 1324 434 1334 468
-rect 1324 894 1365 926
-rect 1324 926 1340 928
-rect 1335 565 1365 591
-rect 1335 791 1365 884
+rect 53 288 144 298
+rect 53 298 69 332
+rect 53 332 119 342
+rect 103 298 144 330
+rect 103 330 119 332
+rect 114 27 144 53
+rect 114 158 144 288
+rect 153 813 244 823
+rect 153 823 169 857
+rect 153 857 244 867
+rect 202 214 256 230
+rect 202 230 212 264
+rect 202 264 256 280
+rect 203 823 244 857
+rect 214 27 244 53
+rect 214 158 244 214
+rect 214 280 244 813
+rect 214 867 244 931
+rect 214 1036 244 1062
+rect 246 230 256 264
+rect 314 350 368 366
+rect 314 366 324 400
+rect 314 400 368 416
+rect 326 37 356 63
+rect 326 147 356 350
+rect 326 416 356 591
+rect 326 791 356 861
+rect 326 861 548 891
+rect 326 891 356 941
+rect 326 1025 356 1051
+rect 358 366 368 400
+rect 414 565 444 591
+rect 414 791 444 861
+rect 506 350 560 366
+rect 506 366 516 400
+rect 506 400 560 416
+rect 518 37 548 63
+rect 518 147 548 350
+rect 518 416 548 591
+rect 518 791 548 861
+rect 518 891 548 941
+rect 518 1025 548 1051
+rect 550 366 560 400
+rect 618 282 672 298
+rect 618 298 628 332
+rect 618 332 672 348
+rect 618 843 672 859
+rect 618 859 628 893
+rect 618 893 672 909
+rect 630 27 660 53
+rect 630 158 660 282
+rect 630 348 660 843
+rect 630 909 660 931
+rect 630 1036 660 1062
+rect 662 298 672 332
+rect 662 859 672 893
+rect 730 37 760 63
+rect 730 147 760 300
+rect 730 300 857 330
+rect 774 623 974 649
+rect 774 733 974 823
+rect 774 823 857 854
+rect 841 288 907 298
+rect 841 298 857 300
+rect 841 330 857 332
+rect 841 332 907 342
+rect 847 854 857 857
+rect 847 857 901 873
+rect 859 37 889 63
+rect 859 147 889 288
+rect 891 298 907 332
+rect 891 823 974 854
+rect 891 854 901 857
+rect 957 27 987 53
+rect 957 158 987 232
+rect 957 232 1073 262
+rect 1031 350 1085 366
+rect 1031 366 1041 400
+rect 1031 400 1085 416
+rect 1043 27 1073 53
+rect 1043 158 1073 232
+rect 1043 262 1073 350
+rect 1043 416 1073 649
+rect 1043 733 1073 931
+rect 1043 1036 1073 1062
+rect 1075 366 1085 400
+rect 1153 565 1183 591
+rect 1153 791 1183 896
+rect 1153 896 1280 926
+rect 1153 926 1183 941
+rect 1153 1025 1183 1051
+rect 1227 282 1281 298
+rect 1227 298 1237 332
+rect 1227 332 1281 348
+rect 1239 348 1269 591
+rect 1239 791 1269 884
+rect 1239 884 1355 894
+rect 1239 894 1280 896
+rect 1264 926 1280 928
+rect 1264 928 1330 938
+rect 1271 298 1281 332
+rect 1313 418 1367 434
+rect 1313 434 1323 468
+rect 1313 468 1367 484
+rect 1314 894 1355 926
+rect 1314 926 1330 928
+rect 1325 27 1355 53
+rect 1325 158 1355 418
+rect 1325 565 1355 591
+rect 1325 791 1355 884
+rect 1357 434 1367 468
 << polycont >>
-rect 73 298 107 332
-rect 216 230 250 264
-rect 216 823 250 857
-rect 328 366 362 400
-rect 328 755 362 789
-rect 520 366 554 400
-rect 520 755 554 789
-rect 620 298 654 332
-rect 620 823 654 857
-rect 861 298 895 332
-rect 861 823 895 857
-rect 1155 298 1189 332
-rect 1290 434 1324 468
-rect 1290 894 1324 928
+rect 69 298 103 332
+rect 169 823 203 857
+rect 212 230 246 264
+rect 324 366 358 400
+rect 516 366 550 400
+rect 628 298 662 332
+rect 628 859 662 893
+rect 857 298 891 332
+rect 857 823 891 857
+rect 1041 366 1075 400
+rect 1237 298 1271 332
+rect 1280 894 1314 928
+rect 1323 434 1357 468
 << locali >>
 rect 0 -17 29 17
 rect 0 527 29 561
 rect 0 1071 29 1105
-rect 57 88 73 122
-rect 57 298 73 332
+rect 53 88 69 122
+rect 53 298 69 332
 rect 63 -17 121 17
 rect 63 527 121 561
 rect 63 1071 121 1105
-rect 73 332 107 434
-rect 73 434 1290 468
-rect 107 88 123 122
-rect 107 298 123 332
+rect 69 332 103 434
+rect 69 434 1323 468
+rect 103 88 119 122
+rect 103 298 119 332
+rect 153 88 169 122
+rect 153 823 169 857
+rect 153 966 169 1000
 rect 155 -17 213 17
 rect 155 527 213 561
 rect 155 1071 213 1105
-rect 157 88 173 122
-rect 157 966 173 1000
-rect 173 122 207 159
-rect 200 230 216 264
-rect 200 823 216 857
-rect 207 88 223 122
-rect 207 366 328 400
-rect 207 966 223 1000
+rect 169 122 203 159
+rect 196 230 212 264
+rect 203 88 219 122
+rect 203 366 324 400
+rect 203 823 219 857
+rect 203 966 219 1000
+rect 246 230 403 264
 rect 247 -17 305 17
 rect 247 527 305 561
 rect 247 1071 305 1105
-rect 250 230 407 264
-rect 250 823 407 857
-rect 257 88 273 122
-rect 257 966 273 1000
-rect 273 122 307 159
-rect 273 928 307 966
-rect 307 88 323 122
-rect 307 966 323 1000
-rect 312 755 328 789
+rect 253 88 269 122
+rect 253 966 269 1000
+rect 269 122 303 159
+rect 269 561 303 606
+rect 269 640 303 674
+rect 269 708 303 742
+rect 269 776 303 792
+rect 269 928 303 966
+rect 303 88 319 122
+rect 303 966 319 1000
 rect 339 -17 397 17
 rect 339 527 397 561
 rect 339 1071 397 1105
-rect 357 88 373 122
-rect 357 966 373 1000
-rect 362 366 520 400
-rect 362 755 520 789
-rect 373 122 407 230
-rect 373 857 407 966
-rect 407 88 423 122
-rect 407 966 423 1000
+rect 353 88 369 122
+rect 353 606 369 640
+rect 353 640 419 674
+rect 353 674 369 708
+rect 353 708 419 742
+rect 353 742 369 776
+rect 353 966 369 1000
+rect 358 366 516 400
+rect 369 122 403 230
+rect 369 857 403 966
+rect 403 88 419 122
+rect 403 606 419 640
+rect 403 674 419 708
+rect 403 742 419 776
+rect 403 966 419 1000
 rect 431 -17 489 17
 rect 431 527 489 561
 rect 431 1071 489 1105
-rect 461 88 477 122
-rect 461 966 477 1000
-rect 477 122 511 298
-rect 477 298 620 332
-rect 477 823 620 857
-rect 477 857 511 966
-rect 511 88 527 122
-rect 511 966 527 1000
+rect 457 88 473 122
+rect 457 966 473 1000
+rect 473 122 507 298
+rect 473 298 628 332
+rect 473 561 507 606
+rect 473 640 507 674
+rect 473 708 507 742
+rect 473 776 507 792
+rect 473 859 628 893
+rect 473 893 507 966
+rect 507 88 523 122
+rect 507 966 523 1000
 rect 523 -17 581 17
 rect 523 527 581 561
 rect 523 1071 581 1105
-rect 554 366 677 400
-rect 554 755 620 789
-rect 561 88 577 122
-rect 561 966 577 1000
-rect 577 122 611 230
-rect 611 88 627 122
-rect 611 966 627 1000
+rect 550 366 673 400
+rect 557 88 573 122
+rect 557 606 573 640
+rect 557 640 623 674
+rect 557 674 573 708
+rect 557 708 623 742
+rect 557 742 573 776
+rect 557 966 573 1000
+rect 573 122 607 230
+rect 607 88 623 122
+rect 607 606 623 640
+rect 607 674 623 708
+rect 607 742 623 776
+rect 607 966 623 1000
 rect 615 -17 673 17
 rect 615 527 673 561
 rect 615 1071 673 1105
-rect 654 298 670 332
-rect 654 823 670 857
-rect 661 88 677 122
-rect 661 966 677 1000
+rect 657 88 673 122
+rect 657 966 673 1000
+rect 662 298 678 332
+rect 662 859 678 893
 rect 707 -17 765 17
+rect 707 88 723 122
 rect 707 527 765 561
+rect 707 966 723 1000
 rect 707 1071 765 1105
-rect 711 88 727 122
-rect 711 966 727 1000
-rect 732 561 766 674
-rect 732 708 766 724
-rect 761 88 777 122
-rect 777 122 811 434
+rect 728 561 762 674
+rect 728 708 762 724
+rect 757 88 773 122
+rect 773 122 807 434
 rect 799 -17 857 17
 rect 799 527 857 561
 rect 799 1071 857 1105
-rect 811 88 827 122
-rect 811 894 993 928
-rect 845 298 861 332
-rect 845 823 861 857
-rect 861 708 895 823
+rect 807 88 823 122
+rect 807 894 989 928
+rect 841 298 857 332
+rect 841 823 857 857
+rect 857 708 891 823
 rect 891 -17 949 17
+rect 891 298 1237 332
 rect 891 527 949 561
+rect 891 823 907 857
 rect 891 1071 949 1105
-rect 895 298 950 332
-rect 895 823 911 857
-rect 900 88 916 122
-rect 916 332 950 366
-rect 950 88 966 122
-rect 959 928 993 966
-rect 959 966 1002 1000
+rect 896 88 912 122
+rect 912 332 946 366
+rect 946 88 962 122
+rect 955 928 989 966
+rect 955 966 998 1000
+rect 982 674 998 708
 rect 983 -17 1041 17
 rect 983 527 1041 561
 rect 983 1071 1041 1105
-rect 986 674 1002 708
-rect 1002 17 1036 88
-rect 1002 122 1036 138
-rect 1002 708 1036 823
-rect 1036 674 1052 708
-rect 1036 966 1052 1000
+rect 998 17 1032 88
+rect 998 122 1032 138
+rect 998 708 1032 823
+rect 1025 366 1041 400
+rect 1032 674 1048 708
+rect 1032 966 1048 1000
 rect 1075 -17 1133 17
+rect 1075 366 1130 400
 rect 1075 527 1133 561
 rect 1075 1071 1133 1105
-rect 1084 88 1100 122
-rect 1100 122 1134 230
-rect 1100 561 1134 606
-rect 1100 640 1134 674
-rect 1100 708 1134 742
-rect 1100 776 1134 792
-rect 1100 950 1134 966
-rect 1100 1000 1134 1071
-rect 1134 88 1150 122
-rect 1139 298 1155 332
+rect 1080 88 1096 122
+rect 1096 122 1130 230
+rect 1096 561 1130 606
+rect 1096 640 1130 674
+rect 1096 708 1130 742
+rect 1096 776 1130 792
+rect 1096 950 1130 966
+rect 1096 1000 1130 1071
+rect 1130 88 1146 122
 rect 1167 -17 1225 17
 rect 1167 527 1225 561
 rect 1167 1071 1225 1105
-rect 1188 88 1204 122
-rect 1188 606 1204 640
-rect 1188 640 1254 674
-rect 1188 674 1204 708
-rect 1188 708 1254 742
-rect 1188 742 1204 776
-rect 1188 966 1204 1000
-rect 1189 298 1238 332
-rect 1204 122 1238 159
-rect 1204 776 1238 966
-rect 1238 88 1254 122
-rect 1238 606 1254 640
-rect 1238 674 1254 708
-rect 1238 742 1254 776
-rect 1238 966 1254 1000
+rect 1178 606 1194 640
+rect 1178 640 1244 674
+rect 1178 674 1194 708
+rect 1178 708 1244 742
+rect 1178 742 1194 776
+rect 1178 966 1194 1000
+rect 1194 776 1228 966
+rect 1228 606 1244 640
+rect 1228 674 1244 708
+rect 1228 742 1244 776
+rect 1228 966 1244 1000
 rect 1259 -17 1317 17
 rect 1259 527 1317 561
 rect 1259 1071 1317 1105
-rect 1274 894 1290 928
-rect 1290 561 1324 606
-rect 1290 640 1324 674
-rect 1290 708 1324 742
-rect 1290 776 1324 792
-rect 1317 88 1333 122
-rect 1324 434 1340 468
-rect 1324 894 1340 928
+rect 1264 88 1280 122
+rect 1264 894 1280 928
+rect 1271 298 1287 332
+rect 1280 122 1314 159
+rect 1280 561 1314 606
+rect 1280 640 1314 674
+rect 1280 708 1314 742
+rect 1280 776 1314 792
+rect 1314 88 1330 122
+rect 1314 894 1330 928
 rect 1351 -17 1409 17
 rect 1351 527 1409 561
 rect 1351 1071 1409 1105
-rect 1360 606 1376 640
-rect 1360 640 1426 674
-rect 1360 674 1376 708
-rect 1360 708 1426 742
-rect 1360 742 1376 776
-rect 1367 88 1383 122
-rect 1410 606 1426 640
-rect 1410 674 1426 708
-rect 1410 742 1426 776
+rect 1357 434 1373 468
+rect 1364 88 1380 122
+rect 1364 606 1380 640
+rect 1364 640 1430 674
+rect 1364 674 1380 708
+rect 1364 708 1430 742
+rect 1364 742 1380 776
+rect 1414 88 1430 122
+rect 1414 606 1430 640
+rect 1414 674 1430 708
+rect 1414 742 1430 776
 rect 1443 -17 1472 17
 rect 1443 527 1472 561
 rect 1443 1071 1472 1105
@@ -523,71 +598,74 @@ rect 1443 1071 1472 1105
 rect 29 -17 63 17
 rect 29 527 63 561
 rect 29 1071 63 1105
-rect 73 88 107 122
+rect 69 88 103 122
 rect 121 -17 155 17
 rect 121 527 155 561
 rect 121 1071 155 1105
-rect 173 159 207 193
-rect 173 366 207 400
-rect 173 966 207 1000
+rect 169 159 203 193
+rect 169 366 203 400
+rect 169 823 203 857
+rect 169 966 203 1000
 rect 213 -17 247 17
 rect 213 527 247 561
 rect 213 1071 247 1105
-rect 273 159 307 193
-rect 273 894 307 928
+rect 269 159 303 193
+rect 269 894 303 928
 rect 305 -17 339 17
 rect 305 527 339 561
 rect 305 1071 339 1105
+rect 369 674 403 708
+rect 369 823 403 857
 rect 397 -17 431 17
 rect 397 527 431 561
 rect 397 1071 431 1105
 rect 489 -17 523 17
 rect 489 527 523 561
 rect 489 1071 523 1105
-rect 577 230 611 264
-rect 577 966 611 1000
+rect 573 230 607 264
+rect 573 674 607 708
+rect 573 966 607 1000
 rect 581 -17 615 17
 rect 581 527 615 561
 rect 581 1071 615 1105
-rect 620 755 654 789
 rect 673 -17 707 17
+rect 673 88 707 122
+rect 673 366 707 400
 rect 673 527 707 561
+rect 673 966 707 1000
 rect 673 1071 707 1105
-rect 677 88 711 122
-rect 677 366 711 400
-rect 677 966 711 1000
 rect 765 -17 799 17
 rect 765 527 799 561
 rect 765 1071 799 1105
-rect 777 894 811 928
+rect 773 894 807 928
 rect 857 -17 891 17
 rect 857 527 891 561
+rect 857 674 891 708
 rect 857 1071 891 1105
-rect 861 674 895 708
-rect 916 88 950 122
-rect 916 366 950 400
+rect 912 88 946 122
+rect 912 366 946 400
 rect 949 -17 983 17
 rect 949 527 983 561
 rect 949 1071 983 1105
-rect 1002 823 1036 857
+rect 998 823 1032 857
 rect 1041 -17 1075 17
 rect 1041 527 1075 561
 rect 1041 1071 1075 1105
-rect 1100 230 1134 264
+rect 1096 230 1130 264
 rect 1133 -17 1167 17
 rect 1133 527 1167 561
 rect 1133 1071 1167 1105
-rect 1204 159 1238 193
-rect 1204 674 1238 708
+rect 1194 674 1228 708
 rect 1225 -17 1259 17
 rect 1225 527 1259 561
 rect 1225 1071 1259 1105
-rect 1290 894 1324 928
+rect 1280 159 1314 193
+rect 1280 894 1314 928
 rect 1317 -17 1351 17
 rect 1317 527 1351 561
 rect 1317 1071 1351 1105
-rect 1333 88 1367 122
-rect 1376 674 1410 708
+rect 1380 88 1414 122
+rect 1380 674 1414 708
 rect 1409 -17 1443 17
 rect 1409 527 1443 561
 rect 1409 1071 1443 1105
@@ -601,195 +679,213 @@ rect 0 561 1472 592
 rect 0 1040 1472 1071
 rect 0 1071 29 1105
 rect 0 1105 1472 1136
-rect 61 76 119 88
-rect 61 88 73 122
-rect 61 122 119 134
+rect 57 76 115 88
+rect 57 88 69 122
+rect 57 122 115 134
 rect 63 -17 121 17
 rect 63 527 121 561
 rect 63 1071 121 1105
-rect 107 88 119 91
-rect 107 91 677 119
-rect 107 119 119 122
+rect 103 88 115 91
+rect 103 91 673 119
+rect 103 119 115 122
 rect 155 -17 213 17
 rect 155 527 213 561
 rect 155 1071 213 1105
-rect 161 147 219 159
-rect 161 159 173 193
-rect 161 193 219 205
-rect 161 354 219 366
-rect 161 366 173 400
-rect 161 400 219 412
-rect 161 954 219 966
-rect 161 966 173 1000
-rect 161 1000 219 1012
-rect 176 205 204 354
-rect 207 159 219 193
-rect 207 366 219 400
-rect 207 966 219 969
-rect 207 969 577 997
-rect 207 997 219 1000
+rect 157 147 215 159
+rect 157 159 169 193
+rect 157 193 215 205
+rect 157 354 215 366
+rect 157 366 169 400
+rect 157 400 215 412
+rect 157 811 215 823
+rect 157 823 169 857
+rect 157 857 215 869
+rect 157 954 215 966
+rect 157 966 169 1000
+rect 157 1000 215 1012
+rect 172 205 200 354
+rect 203 159 215 193
+rect 203 366 215 400
+rect 203 823 215 826
+rect 203 826 369 854
+rect 203 854 215 857
+rect 203 966 215 969
+rect 203 969 573 997
+rect 203 997 215 1000
 rect 247 -17 305 17
 rect 247 527 305 561
 rect 247 1071 305 1105
-rect 261 147 319 159
-rect 261 159 273 193
-rect 261 193 319 205
-rect 261 882 319 894
-rect 261 894 273 928
-rect 261 928 319 940
-rect 307 159 319 162
-rect 307 162 1204 190
-rect 307 190 319 193
-rect 307 894 319 897
-rect 307 897 777 925
-rect 307 925 319 928
+rect 257 147 315 159
+rect 257 159 269 193
+rect 257 193 315 205
+rect 257 882 315 894
+rect 257 894 269 928
+rect 257 928 315 940
+rect 303 159 315 162
+rect 303 162 1280 190
+rect 303 190 315 193
+rect 303 894 315 897
+rect 303 897 773 925
+rect 303 925 315 928
 rect 339 -17 397 17
 rect 339 527 397 561
 rect 339 1071 397 1105
+rect 357 662 415 674
+rect 357 674 369 708
+rect 357 708 415 720
+rect 357 811 415 823
+rect 357 823 369 826
+rect 357 854 369 857
+rect 357 857 415 869
+rect 403 674 415 677
+rect 403 677 573 705
+rect 403 705 415 708
+rect 403 823 415 857
 rect 431 -17 489 17
 rect 431 527 489 561
 rect 431 1071 489 1105
 rect 523 -17 581 17
 rect 523 527 581 561
 rect 523 1071 581 1105
-rect 565 218 623 230
-rect 565 230 577 264
-rect 565 264 623 276
-rect 565 954 623 966
-rect 565 966 577 969
-rect 565 997 577 1000
-rect 565 1000 623 1012
-rect 608 743 666 755
-rect 608 755 620 789
-rect 608 789 666 801
-rect 611 230 623 233
-rect 611 233 1100 261
-rect 611 261 623 264
-rect 611 966 623 1000
+rect 561 218 619 230
+rect 561 230 573 264
+rect 561 264 619 276
+rect 561 662 619 674
+rect 561 674 573 677
+rect 561 705 573 708
+rect 561 708 619 720
+rect 561 954 619 966
+rect 561 966 573 969
+rect 561 997 573 1000
+rect 561 1000 619 1012
+rect 607 230 619 233
+rect 607 233 1096 261
+rect 607 261 619 264
+rect 607 674 619 677
+rect 607 677 857 705
+rect 607 705 619 708
+rect 607 966 619 1000
 rect 615 -17 673 17
 rect 615 527 673 561
 rect 615 1071 673 1105
-rect 654 755 666 758
-rect 654 758 808 786
-rect 654 786 666 789
-rect 665 76 723 88
-rect 665 88 677 91
-rect 665 119 677 122
-rect 665 122 723 134
-rect 665 354 723 366
-rect 665 366 677 400
-rect 665 400 723 412
-rect 665 954 723 966
-rect 665 966 677 1000
-rect 665 1000 723 1012
+rect 661 76 719 88
+rect 661 88 673 91
+rect 661 119 673 122
+rect 661 122 719 134
+rect 661 354 719 366
+rect 661 366 673 400
+rect 661 400 719 412
+rect 661 954 719 966
+rect 661 966 673 1000
+rect 661 1000 719 1012
 rect 707 -17 765 17
+rect 707 88 719 122
+rect 707 366 719 369
+rect 707 369 912 397
+rect 707 397 719 400
 rect 707 527 765 561
+rect 707 966 719 969
+rect 707 969 943 997
+rect 707 997 719 1000
 rect 707 1071 765 1105
-rect 711 88 723 122
-rect 711 366 723 369
-rect 711 369 916 397
-rect 711 397 723 400
-rect 711 966 723 969
-rect 711 969 947 997
-rect 711 997 723 1000
-rect 765 882 823 894
-rect 765 894 777 897
-rect 765 925 777 928
-rect 765 928 823 940
-rect 780 786 808 826
-rect 780 826 1002 854
+rect 761 882 819 894
+rect 761 894 773 897
+rect 761 925 773 928
+rect 761 928 819 940
 rect 799 -17 857 17
 rect 799 527 857 561
 rect 799 1071 857 1105
-rect 811 894 823 928
-rect 849 662 907 674
-rect 849 674 861 708
-rect 849 708 907 720
+rect 807 894 819 928
+rect 845 662 903 674
+rect 845 674 857 677
+rect 845 705 857 708
+rect 845 708 903 720
 rect 891 -17 949 17
 rect 891 527 949 561
+rect 891 674 903 677
+rect 891 677 1194 705
+rect 891 705 903 708
 rect 891 1071 949 1105
-rect 895 674 907 677
-rect 895 677 1204 705
-rect 895 705 907 708
-rect 904 76 962 88
-rect 904 88 916 122
-rect 904 122 962 134
-rect 904 354 962 366
-rect 904 366 916 369
-rect 904 397 916 400
-rect 904 400 962 412
-rect 919 854 947 969
-rect 950 88 962 91
-rect 950 91 1333 119
-rect 950 119 962 122
-rect 950 366 962 400
+rect 900 76 958 88
+rect 900 88 912 122
+rect 900 122 958 134
+rect 900 354 958 366
+rect 900 366 912 369
+rect 900 397 912 400
+rect 900 400 958 412
+rect 915 826 998 854
+rect 915 854 943 969
+rect 946 88 958 91
+rect 946 91 1380 119
+rect 946 119 958 122
+rect 946 366 958 400
 rect 983 -17 1041 17
 rect 983 527 1041 561
 rect 983 1071 1041 1105
-rect 990 811 1048 823
-rect 990 823 1002 826
-rect 990 854 1002 857
-rect 990 857 1048 869
-rect 1036 823 1048 826
-rect 1036 826 1321 854
-rect 1036 854 1048 857
+rect 986 811 1044 823
+rect 986 823 998 826
+rect 986 854 998 857
+rect 986 857 1044 869
+rect 1032 823 1044 826
+rect 1032 826 1311 854
+rect 1032 854 1044 857
 rect 1075 -17 1133 17
 rect 1075 527 1133 561
 rect 1075 1071 1133 1105
-rect 1088 218 1146 230
-rect 1088 230 1100 233
-rect 1088 261 1100 264
-rect 1088 264 1146 276
-rect 1134 230 1146 264
+rect 1084 218 1142 230
+rect 1084 230 1096 233
+rect 1084 261 1096 264
+rect 1084 264 1142 276
+rect 1130 230 1142 264
 rect 1167 -17 1225 17
 rect 1167 527 1225 561
 rect 1167 1071 1225 1105
-rect 1192 147 1250 159
-rect 1192 159 1204 162
-rect 1192 190 1204 193
-rect 1192 193 1250 205
-rect 1192 662 1250 674
-rect 1192 674 1204 677
-rect 1192 705 1204 708
-rect 1192 708 1250 720
-rect 1238 159 1250 193
-rect 1238 674 1250 677
-rect 1238 677 1376 705
-rect 1238 705 1250 708
+rect 1182 662 1240 674
+rect 1182 674 1194 677
+rect 1182 705 1194 708
+rect 1182 708 1240 720
+rect 1228 674 1240 677
+rect 1228 677 1380 705
+rect 1228 705 1240 708
 rect 1259 -17 1317 17
 rect 1259 527 1317 561
 rect 1259 1071 1317 1105
-rect 1278 882 1336 894
-rect 1278 894 1290 928
-rect 1278 928 1336 940
-rect 1293 854 1321 882
-rect 1321 76 1379 88
-rect 1321 88 1333 91
-rect 1321 119 1333 122
-rect 1321 122 1379 134
-rect 1324 894 1336 928
+rect 1268 147 1326 159
+rect 1268 159 1280 162
+rect 1268 190 1280 193
+rect 1268 193 1326 205
+rect 1268 882 1326 894
+rect 1268 894 1280 928
+rect 1268 928 1326 940
+rect 1283 854 1311 882
+rect 1314 159 1326 193
+rect 1314 894 1326 928
 rect 1351 -17 1409 17
 rect 1351 527 1409 561
 rect 1351 1071 1409 1105
-rect 1364 662 1422 674
-rect 1364 674 1376 677
-rect 1364 705 1376 708
-rect 1364 708 1422 720
-rect 1367 88 1379 122
-rect 1410 674 1422 708
+rect 1368 76 1426 88
+rect 1368 88 1380 91
+rect 1368 119 1380 122
+rect 1368 122 1426 134
+rect 1368 662 1426 674
+rect 1368 674 1380 677
+rect 1368 705 1380 708
+rect 1368 708 1426 720
+rect 1414 88 1426 122
+rect 1414 674 1426 708
 rect 1443 -17 1472 17
 rect 1443 527 1472 561
 rect 1443 1071 1472 1105
 << labels >>
-flabel locali s 1204 894 1238 928 0 FreeSans 200 0 0 0 Z
+flabel locali s 1194 894 1228 928 0 FreeSans 200 0 0 0 Z
 port 5 nsew signal output
-flabel locali s 73 298 107 332 0 FreeSans 200 0 0 0 B
-port 3 nsew signal input
-flabel locali s 477 298 511 332 0 FreeSans 200 0 0 0 C
-port 4 nsew signal input
-flabel locali s 1204 298 1238 332 0 FreeSans 200 0 0 0 CLK
+flabel locali s 1096 366 1130 400 0 FreeSans 200 0 0 0 CLK
 port 1 nsew clock input
-flabel locali s 373 230 407 264 0 FreeSans 200 0 0 0 A
+flabel locali s 69 298 103 332 0 FreeSans 200 0 0 0 B
+port 3 nsew signal input
+flabel locali s 473 298 507 332 0 FreeSans 200 0 0 0 C
+port 4 nsew signal input
+flabel locali s 369 230 403 264 0 FreeSans 200 0 0 0 A
 port 2 nsew signal input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 7 nsew ground bidirectional abutment

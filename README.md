@@ -23,12 +23,14 @@ its reason, and CI prints that list.
 
 Every central cell is drawn at the starting sizes below, which its two sources share. Sizes
 are W / L in um, and the sizing study of the plan will set W0, k, the keeper and the pull-up.
+The output pull-up is sized so that every output holds a maj3 twin input high at each
+corner over the supply and temperature range (the rows `drive_maj3_1`, section 3).
 
 | Device | Partner (`cv`) | Twin cell (`tw`) |
 |---|---|---|
 | Precharge | 0.42 / 0.15 | 0.42 / 0.15 |
 | Keeper | 0.42 / 1.0 | 0.42 / 1.0 |
-| Output pull-up | 3.0 / 0.15, three fingers | 3.0 / 0.15, three fingers |
+| Output pull-up | 6.0 / 0.15, six fingers | 6.0 / 0.15, six fingers |
 | Output pull-down | 0.42 / 0.15 | 0.42 / 0.15 |
 | Inputs and feet | W0 = 0.42 / 0.15 | k W0 = 0.525 / 0.15 (k = 1.25) |
 | Twins | none | 0.42 / 0.15, one per input device |
@@ -40,22 +42,24 @@ fresh clone of commit 3ab0ee5), and the kit's sizes are those of its LEF.
 
 | Cell | Height | Sites | Area (um²) | Kit counterpart | Kit sites | Kit area (um²) |
 |---|---|---|---|---|---|---|
-| utd_dbuf_cv_1 | 1 | 8 | 10.01 | sky130_fd_sc_hd__buf_1 | 3 | 3.75 |
-| utd_dbuf_tw_1 | 1 | 9 | 11.26 | sky130_fd_sc_hd__buf_1 | 3 | 3.75 |
-| utd_and2_cv_1 | 1 | 8 | 10.01 | sky130_fd_sc_hd__and2_1 | 5 | 6.26 |
-| utd_and2_tw_1 | 1 | 12 | 15.01 | sky130_fd_sc_hd__and2_1 | 5 | 6.26 |
-| utd_ao21_cv_1 | 1 | 10 | 12.51 | sky130_fd_sc_hd__a21o_1 | 6 | 7.51 |
-| utd_ao21_tw_1 | 1 | 16 | 20.02 | sky130_fd_sc_hd__a21o_1 | 6 | 7.51 |
-| utd_maj3_cv_1 | 2 | 8 | 20.02 | sky130_fd_sc_hd__maj3_1 | 8 | 10.01 |
+| utd_dbuf_cv_1 | 1 | 11 | 13.76 | sky130_fd_sc_hd__buf_1 | 3 | 3.75 |
+| utd_dbuf_tw_1 | 1 | 11 | 13.76 | sky130_fd_sc_hd__buf_1 | 3 | 3.75 |
+| utd_and2_cv_1 | 1 | 11 | 13.76 | sky130_fd_sc_hd__and2_1 | 5 | 6.26 |
+| utd_and2_tw_1 | 1 | 13 | 16.27 | sky130_fd_sc_hd__and2_1 | 5 | 6.26 |
+| utd_ao21_cv_1 | 1 | 12 | 15.01 | sky130_fd_sc_hd__a21o_1 | 6 | 7.51 |
+| utd_ao21_tw_1 | 1 | 17 | 21.27 | sky130_fd_sc_hd__a21o_1 | 6 | 7.51 |
+| utd_maj3_cv_1 | 2 | 11 | 27.53 | sky130_fd_sc_hd__maj3_1 | 8 | 10.01 |
 | utd_maj3_tw_1 | 2 | 16 | 40.04 | sky130_fd_sc_hd__maj3_1 | 8 | 10.01 |
 
-A domino cell holds its precharge, keeper and three-finger pull-up on top of the network, and
-the long keeper alone takes about three sites of the p row. A twin cell adds one twin per
-input device and, in ao21 and maj3, a foot per branch. The n rows of the and2, ao21 and maj3
-twins need three to five separate diffusion runs, because the nodes N1 and the feet join
-three devices each, so those cells are set by their n rows. utd_and2_tw_1 (12 sites) and
-utd_ao21_tw_1 (16 sites) are wider than the 10 sites estimated for them from their row
-lengths, and `signoff/pending` lists both.
+A domino cell holds its precharge, keeper and six-finger pull-up on top of the network. The six
+fingers take about five sites of the p row and the long keeper about three, so utd_dbuf_tw_1
+and every partner take 11 or 12 sites. A twin cell adds one twin per input device and, in ao21
+and maj3, a foot per branch. The n rows of the and2, ao21 and maj3 twins need three to five
+separate diffusion runs, because the nodes N1 and the feet join three devices each.
+utd_maj3_tw_1 draws three of its fingers on the X poly columns of the twins in its upper half
+and keeps 16 sites. utd_and2_tw_1 (13 sites) and utd_ao21_tw_1 (17 sites) are wider than the 10
+sites estimated for them from their row lengths with a three-finger pull-up, and
+`signoff/pending` lists both.
 
 ## 2. Commands
 
@@ -116,6 +120,7 @@ The library deviates from the plan and from the kit's rules as listed below.
 | CDL view | The SPICE netlist that Hdl21 7.0 exports, with the kit's subcircuit names and `m` as the only multiplier, serves as the CDL view | Hdl21 7.0 has no CDL netlister |
 | Twin size | Twins are 0.42 / 0.15 um, not the 0.36 um that the kit's rules allow in a standard cell | The combined models have no nfet_01v8 bin below 0.42 um, and Magic extracts a narrower device as special_nfet_01v8 |
 | Double height | The halves of utd_maj3_cv_1 and utd_maj3_tw_1 are joined only by poly across the middle VPWR rail, so the X node of each crosses once or twice in poly | The converter draws li1 and met1 across the full width of every rail, as the plan's template has them, and only poly can pass under the rail over the shared n-well |
+| Output pull-up | Every cell draws 6.0 um in six fingers, where the plan starts at 3.0 um and its sizing study sweeps 2.0 to 4.0 um | With three or four fingers a driven maj3 twin input stays low at sf, -40 C (rows `drive_maj3_1`) |
 | Corners in CI | CI's sign-off judges the logic check and the rows that name no corners at ff, sf and fs as well as at tt and ss, where the plan leaves the three to `make corners` | The drive rows must hold at every process corner, and a corner applies to every row of its configuration |
 | npc | The npc band that the converter writes reaches 1.455 um above VGND, and up to 0.235 um below VPWR in a half with no p diffusion, where the kit's cells stop at 1.345 um | A poly contact just above the kit's band would leave an npc.2 gap to it, and Magic's bridges between close contacts can too. The band keeps licon.4 (0.09 um) below the lowest cut a p contact can have |
 
