@@ -38,7 +38,7 @@ corner over the supply and temperature range (the rows `drive_maj3_1`, section 3
 
 The widths and areas of the cells are listed below beside their kit counterparts. The areas
 are sign-off's area figures from `signoff run signoff/utd.toml` in the timed run of section 6 (a
-fresh clone of commit 3ab0ee5), and the kit's sizes are those of its LEF.
+fresh clone of commit 8321bcb), and the kit's sizes are those of its LEF.
 
 | Cell | Height | Sites | Area (um²) | Kit counterpart | Kit sites | Kit area (um²) |
 |---|---|---|---|---|---|---|
@@ -143,23 +143,26 @@ The Python packages are pinned in `requirements/utd.txt` (numpy, pytest) and
 
 ## 6. CI budget
 
-The CI stages below were timed one by one on a fresh clone of commit 3ab0ee5, on a machine with
+The CI stages below were timed one by one on a fresh clone of commit 8321bcb, on a machine with
 8 cores, each make target run under `/usr/bin/time` with an empty HOME. CPU is the user and
 system time of the stage and its children.
 
 | Stage | Make target | CPU (s) | Wall (s) | Plan estimate (CPU min) |
 |---|---|---|---|---|
-| Environments | `make venvs` | 51.3 | 52.9 | 2 |
-| Unit tests | `make unit` | 181.0 | 88.9 | 2 |
-| cdl, mag, gds, lef | `make cdl mag gds lef` | 37.3 | 25.0 | 2 |
-| extract | `make extract` | 11.0 | 2.3 | 2 |
-| Sign-off, no benches yet | `make signoff` | 67.0 | 21.1 | 50 |
-| Total | | 347.6 | 190.2 | 58 |
+| Environments | `make venvs` | 50.6 | 52.0 | 2 |
+| Unit tests | `make unit` | 183.1 | 88.3 | 2 |
+| cdl, mag, gds, lef | `make cdl mag gds lef` | 36.5 | 21.5 | 2 |
+| extract | `make extract` | 10.5 | 2.1 | 2 |
+| Sign-off, drive rows only | `make signoff` | 272.7 | 39.3 | 50 |
+| Total | | 553.4 | 203.2 | 58 |
 
-The unit tests take three CPU minutes against the plan's two, because they now convert every
-central stick over its sizing range and read layouts back through Magic. Liberty, the benches
-and the block, which the plan budgets at 76 of its 100 CPU minutes, are not built yet. On a
-2-core machine the stages above would take about three minutes of wall time.
+The unit tests take three CPU minutes against the plan's two, because they convert every
+central stick over its sizing range and read layouts back through Magic. The drive rows take
+about 3.4 of sign-off's 4.5 CPU minutes in 105 ngspice runs, the 45 crossings over five
+corners and 60 mismatch samples. Liberty, the noise and margin benches and the block, which the plan budgets at 76 of
+its 100 CPU minutes, are not built yet. The corners ff, sf and fs of `signoff/utd.toml` will
+run every corner-free bench as well, and its cost is to be measured when the benches land. On
+a 2-core machine the stages above would take about five minutes of wall time.
 
 ## 7. Repository
 
