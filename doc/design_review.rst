@@ -393,8 +393,8 @@ findings are listed below.
    * - R1
      - At k = 1.25 the DC threshold margin of or2_tw over or2_cv is -4 mV at
        ss and -9 mV at fs with A noisy and B low (+32 mV at tt), against the
-       locked limit of +5 mV. ao21 gives the same figures with B1 noisy and A2
-       low. While X is high, the twin of the low input holds F at 0 V, so the
+       locked limit of +5 mV. ao21 with one shared foot gives the same figures
+       with B1 noisy and A2 low. While X is high, the twin of the low input holds F at 0 V, so the
        noisy input's twin cannot lift F, and the wider stack is stronger than
        the partner's. At k = 1.0 the or2 margin is +53 mV at ss and +49 mV at
        fs. The and2 pair (+55 mV at ss) and the dbuf pair (+40 mV at ss) do

@@ -7,6 +7,12 @@ and Fig. 2(a) of the same paper), whose cross-coupled twins raise the noise thre
 dynamic node. The two are drawn alike so that noise threshold, noise immunity, delay and
 energy can be compared side by side and beside the kit's static cells.
 
+A twin input is not a pure gate. While X is high in evaluate it draws current through its twin
+and foot, so every twin input must be driven by the Z output of a library cell, and by no more
+twin inputs per output than the cell's datasheet will state (one until then). Kit cells of drive
+1 or 2 and the kit's flip-flops cannot hold a twin input high, and a twin cell driven from them
+fails to evaluate.
+
 Every cell has two sources written apart from each other: an Hdl21 module
 (`cells/CELL/CELL.py`), which gives the schematic, and a stick diagram
 (`cells/CELL/CELL.stick`), which the project's converter (`src/utd/stick`) turns into a Magic
