@@ -63,15 +63,32 @@ def keeper_deck(folder, netlist, cell, inputs):
     return path
 
 
+def figure(text, returncode):
+    """The printed th or xshare of one run, or None where the run or a measure failed."""
+    found = re.findall(r"^(th|xshare)\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if returncode or not found or "failed" in text:
+        return None
+    return float(found[-1][1])
+
+
+def least(values):
+    return None if not values or None in values else min(values)
+
+
+def margin_mv(twin, partner):
+    """Least twin threshold less least partner threshold, in mV, or None if any run failed."""
+    twin_least, partner_least = least(twin), least(partner)
+    if twin_least is None or partner_least is None:
+        return None
+    return 1000 * (twin_least - partner_least)
+
+
 def run(path):
     result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=os.path.dirname(path),
                             capture_output=True, text=True, timeout=3000)
     text = result.stdout + result.stderr
     open(path[:-3] + ".log", "w").write(text)
-    found = re.findall(r"^(th|xshare)\s*=\s*([-+0-9.eE]+)", text, re.M)
-    if result.returncode or not found or "failed" in text:
-        return None
-    return float(found[-1][1])
+    return figure(text, result.returncode)
 
 
 def main():
@@ -89,15 +106,13 @@ def main():
     with ThreadPoolExecutor(int(os.environ.get("JOBS", "3"))) as pool:
         values = dict(zip(jobs, pool.map(run, jobs.values())))
 
-    # margin of each pair: least twin threshold less least partner threshold
+    # margin of each pair
     for function, cases in CASES.items():
         for corner in CORNERS:
-            least = {}
-            for form in ("cv", "tw"):
-                found = [values[("th", function, form, case, corner)] for case in cases]
-                least[form] = None if None in found else min(found)
-            margin = None if None in least.values() else 1000 * (least["tw"] - least["cv"])
-            print(f"dcth {function:5s} {corner}  cv {least['cv']}  tw {least['tw']}  margin_mV {margin if margin is None else round(margin, 1)}")
+            found = {form: [values[("th", function, form, case, corner)] for case in cases] for form in ("cv", "tw")}
+            margin = margin_mv(found["tw"], found["cv"])
+            print(f"dcth {function:5s} {corner}  cv {least(found['cv'])}  tw {least(found['tw'])}  "
+                  f"margin_mV {margin if margin is None else round(margin, 1)}")
     for function in CASES:
         for form in ("cv", "tw"):
             print(f"keeper {function:5s} {form}  x_min_share {values[('keep', function, form)]}")
